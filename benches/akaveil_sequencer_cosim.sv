@@ -2,7 +2,11 @@
 
 `timescale 1ns/1ps
 
-module akaveil_sequencer_cosim (
+module akaveil_sequencer_cosim #(
+    parameter int WAKE_CYCLES = 37,
+    parameter int PRE_CYCLES  = 3,
+    parameter int EVAL_CYCLES = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -16,7 +20,11 @@ module akaveil_sequencer_cosim (
 
     logic [255:0] key;
 
-    akaveil_sequencer #(.WAKE_CYCLES(30)) sequencer (
+    akaveil_sequencer #(
+        .WAKE_CYCLES (WAKE_CYCLES),
+        .PRE_CYCLES  (PRE_CYCLES),
+        .EVAL_CYCLES (EVAL_CYCLES)
+    ) sequencer (
         .clk         (clk),
         .rst_n       (rst_n),
         .start       (start),

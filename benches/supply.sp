@@ -1,5 +1,4 @@
 * akaveil virtual supply against VDDA
-.include spice/akaveil_column.spice
 .include spice/akaveil_macro.spice
 
 * macro first, so that it reads the same die as the macro bench

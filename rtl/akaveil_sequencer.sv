@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module akaveil_sequencer #(
-    parameter int WAKE_CYCLES = 30
+    parameter int WAKE_CYCLES = 37,
+    parameter int PRE_CYCLES  = 3,
+    parameter int EVAL_CYCLES = 8
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -19,6 +21,11 @@ module akaveil_sequencer #(
 
     localparam int WAIT_BITS = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES) : 1;
 
+    // Row phases: PRE_CYCLES of precharge, EVAL_CYCLES of evaluation, strobe, capture
+    localparam int STROBE_PHASE = PRE_CYCLES + EVAL_CYCLES;
+    localparam int CAPTURE_PHASE = STROBE_PHASE + 1;
+    localparam int PHASE_BITS = $clog2(CAPTURE_PHASE + 1);
+
     typedef enum logic [1:0] {
         IDLE,
         WAKE,
@@ -29,7 +36,7 @@ module akaveil_sequencer #(
     state_t               state;
     logic [WAIT_BITS-1:0] wait_count;
     logic [3:0]           row_index;
-    logic [2:0]           phase;
+    logic [PHASE_BITS-1:0] phase;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,26 +80,31 @@ module akaveil_sequencer #(
 
                 SCAN: begin
                     phase <= phase + 1'b1;
-                    case (phase)
-                        // Precharge READ with the row off, so that no cell pulls on VPRE
-                        3'd0: pre <= 1'b1;
-                        3'd1: begin
-                            pre <= 1'b0;
-                            row <= 16'(1) << row_index;
+
+                    // Precharge READ with the row off, so that no cell pulls on VPRE
+                    if (phase == '0) begin
+                        pre <= 1'b1;
+                    end
+
+                    if (phase == PHASE_BITS'(PRE_CYCLES)) begin
+                        pre <= 1'b0;
+                        row <= 16'(1) << row_index;
+                    end
+
+                    if (phase == PHASE_BITS'(STROBE_PHASE)) begin
+                        strobe <= 1'b1;
+                    end
+
+                    if (phase == PHASE_BITS'(CAPTURE_PHASE)) begin
+                        key[16*row_index +: 16] <= column_bits;
+                        strobe    <= 1'b0;
+                        row       <= '0;
+                        phase     <= '0;
+                        row_index <= row_index + 1'b1;
+                        if (row_index == 4'd15) begin
+                            state <= FINISH;
                         end
-                        3'd3: strobe <= 1'b1;
-                        3'd4: begin
-                            key[16*row_index +: 16] <= column_bits;
-                            strobe    <= 1'b0;
-                            row       <= '0;
-                            phase     <= '0;
-                            row_index <= row_index + 1'b1;
-                            if (row_index == 4'd15) begin
-                                state <= FINISH;
-                            end
-                        end
-                        default: ;
-                    endcase
+                    end
                 end
 
                 FINISH: begin

@@ -11,7 +11,9 @@ xpre READ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 * that matches READ in capacitance takes the same kick, so the kick is common
 * mode. The long channel isolates it from VMID for the few ns of a decision.
 xiso VMIDL VDDA VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* 3.95 um square, about 34 fF. With the VMIDL wiring it matches the drawn READ
+* line, 36 fF of wiring and 8 fF of row-switch drains.
+xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
 
 * strobe inverter
 * PMOS of 0.35 um or more, because 0.15 um leaks 29 nA per um at ff_hot
