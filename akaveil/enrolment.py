@@ -58,7 +58,9 @@ def _entry(seed, fields, where: str) -> Entry:
         raise EnrolmentError(f"{where}: fingerprint_mv of seed {seed} is not an object")
     absent = [name for name in FINGERPRINT_NAMES if name not in values]
     if absent:
-        raise EnrolmentError(f"{where}: fingerprint_mv of seed {seed} has no {', '.join(absent)}")
+        raise EnrolmentError(
+            f"{where}: fingerprint_mv of seed {seed} has no {', '.join(absent)}; run make enroll"
+        )
     unknown = sorted(set(values) - set(FINGERPRINT_NAMES))
     if unknown:
         raise EnrolmentError(f"{where}: fingerprint_mv of seed {seed} has unknown values {', '.join(unknown)}")

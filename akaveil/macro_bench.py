@@ -1,6 +1,7 @@
 """Macro bench"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -23,18 +24,37 @@ GENERATED_BY = "make enroll (benches/macro.py --enroll), from the macro bench at
 # Sequence timing of the bench
 START_NS = 300.0
 CLOCK_NS = 100.0
-STOP_US = 13.6
+WAKE_CYCLES = 37
+PRE_CYCLES = 3
+EVAL_CYCLES = 8
 
-LEVELS_ABOVE = ["spice/akaveil_column.spice", "spice/akaveil_macro.spice"]
-BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vpre": "xmacro.vpre"}
+# Run to 2.1 us past EN falling, for the idle-current window
+READ_CYCLES = 1 + WAKE_CYCLES + measure.ROWS * (PRE_CYCLES + EVAL_CYCLES + 2) + 1
+STOP_US = START_NS / 1e3 + READ_CYCLES * CLOCK_NS / 1e3 + 2.1
+
+LEVELS_ABOVE = ["spice/akaveil_macro.spice"]
+BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vpre": "xmacro.vpre",
+              "vnw": "xmacro.vnw"}
 FINGERPRINT_CELLS = [(0, 0), (7, 7), (15, 15)]
+
+# One-cell bench
+# The noise at V2 is integrated from 1 Hz to 10 GHz, far past the V2 pole (about
+# 45 kHz in a hand run at tt without mismatch), and the bench refuses a run whose
+# top decade still carries 1% of the noise power.
+CELL_PORTS = {"VVDD": "vvdd", "VSS": "0", "VNW": "vnw", "ROW": "0", "READ": "read"}
+NOISE_BAND_HZ = (1.0, 1e10)
+BAND_TAIL_FRACTION = 0.01
+GAIN_FLATNESS = 0.01
+CELL_AC_FILE = "cell_ac.txt"
+CELL_NOISE_FILE = "cell_noise.txt"
 
 # The transient is compared with the operating point on VM1 of the three
 # fingerprint cells and on all 16 VVDD, 10 ns before the capture edge of row 15.
 # At that point the transient sat up to 3.8 mV from the operating point, while
 # these nodes spread by 13 to 17 mV between dies, so 19 nodes within 5 mV still
-# tell dies apart. Two operating points of one die agree exactly, so the
-# enrolled fingerprint keeps 0.1 mV.
+# tell dies apart. VNW is held to the same 5 mV, because a well that still moves
+# shifts every cell the same way. Two operating points of one die agree
+# exactly, so the enrolled fingerprint keeps 0.1 mV.
 TRANSIENT_TOLERANCE_MV = 5.0
 ENROLLED_TOLERANCE_MV = 0.1
 
@@ -43,8 +63,19 @@ class BenchError(Exception):
     """A run whose figures cannot be trusted."""
 
 
+# The drawn column is extracted flat, so a cell's node x/n becomes x_n there
+FLAT_COLUMN = {"flat": True}
+
+
+def use_netlist(netlist_text):
+    """Name cell nodes as the column in this netlist has them, drawn and flat or schematic."""
+    _, lines = subcircuit(netlist_text, "akaveil_column")
+    FLAT_COLUMN["flat"] = not any(line.split()[-1].lower() == "akaveil_cell" for line in lines)
+
+
 def cell_node(row, column, node):
-    return f"xmacro.xcol{column}.xcell{row}.{node}"
+    separator = "_" if FLAT_COLUMN["flat"] else "."
+    return f"xmacro.xcol{column}.xcell{row}{separator}{node}"
 
 
 def vvdd_node(column):
@@ -57,17 +88,28 @@ def macro_instance():
     return f"xmacro vdda vddd 0 EN {rows} PRE STROBE {bits} akaveil_macro"
 
 
-def supply_devices(netlist_text, cell):
-    """Devices of a subcircuit with a channel terminal on VDDA, as (instance, model, sign).
-
-    ngspice gives a MOSFET's id positive in normal conduction for either type, so
-    sign is +1 for an NMOS drain or a PMOS source on VDDA.
-    """
+def subcircuit(netlist_text, cell):
+    """Ports and element lines of a subcircuit, continuation lines joined and comments dropped."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
     if not body:
         raise BenchError(f"subcircuit {cell} is not in the netlist")
+    lines = [line.strip() for line in re.sub(r"\n\s*\+", " ", body[0]).split("\n")]
+    lines = [line for line in lines if line and not line.startswith("*")]
+    ports = lines[0].split()[2:]
+    return ports, lines[1:-1]
+
+
+def supply_devices(netlist_text, cell):
+    """Devices of a subcircuit with a channel terminal on VDDA, as (instance, model, sign).
+
+    ngspice gives a MOSFET's id positive in normal conduction for either type and
+    whichever terminal is named the drain (a drawn header named drain-first on
+    VDDA reads as positive as the schematic's), so every device that draws from
+    VDDA has sign +1.
+    """
+    _, lines = subcircuit(netlist_text, cell)
     found = []
-    for line in body[0].replace("\n+", " ").split("\n"):
+    for line in lines:
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x"):
             continue
@@ -77,11 +119,40 @@ def supply_devices(netlist_text, cell):
         drain, source = words[1].upper(), words[3].upper()
         if "VDDA" not in (drain, source):
             continue
-        normal = (drain if "nfet" in model else source) == "VDDA"
-        found.append((words[0].lower(), model.lower(), 1 if normal else -1))
+        found.append((words[0].lower(), model.lower(), 1))
     if not found:
         raise BenchError(f"no device of {cell} draws from VDDA")
     return found
+
+
+def follower_devices(netlist_text):
+    """The column's header and bleed as (path below the column, instance, model, sign).
+
+    The drawn column is flat with renumbered devices, so they are found by their
+    connections: the header is the PMOS with gate EN_B and a terminal on VDDA,
+    the bleed the NMOS with gate VBLEED and a terminal on VVDD. Both conduct
+    normally, so their sign is +1 however the extraction names their terminals.
+    """
+    if FLAT_COLUMN["flat"]:
+        cell, path, nodes = "akaveil_column", "", {"vvdd": "VVDD"}
+    else:
+        cell, path, nodes = "akaveil_follower", ".xfollower", {}
+    _, lines = subcircuit(netlist_text, cell)
+    headers, bleeds = [], []
+    for line in lines:
+        words = line.split()
+        model = next((word.lower() for word in words if "sky130_fd_pr__" in word and "fet" in word), "")
+        if not words[0].lower().startswith("x") or not model or len(words) < 5:
+            continue
+        drain, gate, source = (nodes.get(word.lower(), word.upper()) for word in words[1:4])
+        if "pfet" in model and gate == "EN_B" and "VDDA" in (drain, source):
+            headers.append((path, words[0].lower(), model, 1))
+        if "nfet" in model and gate == "VBLEED" and "VVDD" in (drain, source):
+            bleeds.append((path, words[0].lower(), model, 1))
+    if len(headers) != 1 or len(bleeds) != 1:
+        raise BenchError(f"{cell} has {len(headers)} headers on EN_B and {len(bleeds)} bleeds on VBLEED, "
+                         "the bench needs exactly one of each")
+    return headers[0], bleeds[0]
 
 
 def device_current(path, instance, model):
@@ -123,6 +194,100 @@ def op_deck(header, netlist, probes):
     return "\n".join(lines) + "\n"
 
 
+def open_cell(netlist_text):
+    """akaveil_cell flattened onto the bench's nodes, with stage 2's gate moved from VM1 to G2."""
+    ports, lines = subcircuit(netlist_text, "akaveil_cell")
+    if sorted(port.upper() for port in ports) != sorted(CELL_PORTS):
+        raise BenchError(f"akaveil_cell has ports {' '.join(ports)}, the cell bench needs {' '.join(CELL_PORTS)}")
+
+    copied, opened = [], []
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            count = next((index for index, word in enumerate(words) if "sky130_fd_pr__" in word), None)
+            if count is None:
+                raise BenchError(f"akaveil_cell line names no kit device: {line}")
+        elif kind in "rc":
+            count = 3
+        else:
+            raise BenchError(f"the cell bench cannot copy this akaveil_cell line: {line}")
+        terminals = [CELL_PORTS.get(word.upper(), word.lower()) for word in words[1:count]]
+
+        # Open stage 2, the devices that take VM1 and drive V2
+        if kind == "x" and len(terminals) == 4 and terminals[0] == "v2" and terminals[1] == "vm1":
+            terminals[1] = "g2"
+            opened.append(words[count].lower())
+        copied.append(" ".join([words[0].lower(), *terminals, *words[count:]]))
+    if not any("nfet" in model for model in opened) or not any("pfet" in model for model in opened):
+        raise BenchError("akaveil_cell has no NMOS and PMOS pair from VM1 to V2 to open as stage 2")
+    return copied
+
+
+# The row switch is off in the cell bench, so READ only loads stage 3 there, and
+# a read line of the schematic estimate stands in for the drawn one.
+READ_LOAD = "xread read 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45"
+
+
+def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw):
+    low, high = NOISE_BAND_HZ
+    lines = ["* akaveil one-cell gain and noise", f'.include "{header}"', f'.include "{netlist}"']
+    lines += cell_lines + [load_line]
+
+    # Hold stage 2 at its own trip point through the inductor and drive it from
+    # VM1 through the capacitor, so that .ac gives the small-signal gain of
+    # stage 2 at its trip point and .noise sees the noise of VM1 and of stage 2.
+    # Driven from VM1 at DC, the copy's own mismatch would put stage 2 off its
+    # trip point and read a lower gain.
+    lines += ["vinject inj vm1 dc 0 ac 1", "ccouple inj g2 1", "lbias v2 g2 1e12"]
+    lines += [f"vrail vvdd 0 {vvdd:.9g}", f"vwell vnw 0 {vnw:.9g}"]
+
+    # Measure gain and noise without KLU, which breaks .noise
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "op", "print v(vm1) v(v2) v(g2) v(v3)",
+              f"ac dec 10 {low:g} {high:g}", "let cell_gain = mag(v(v2))", f"wrdata {CELL_AC_FILE} cell_gain",
+              f"noise v(v2) vinject dec 20 {low:g} {high:g}", "print onoise_total",
+              "setplot noise1", f"wrdata {CELL_NOISE_FILE} onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, scale, name):
+    """Scale and one vector from a wrdata file of a frequency sweep."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the sweep ({error})") from None
+    if not rows or [word.lower() for word in rows[0]] != [scale, name]:
+        raise BenchError(f"{path}: header must name {scale} and {name}")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise BenchError(f"{path}: the sweep holds a field that is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: the sweep needs two finite columns of 2 rows or more")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: {scale} does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def cell_figures(frequency, gain, noise_frequency, noise_density, onoise_total):
+    """Stage-2 gain and the noise at V2 referred to the stage-2 input, volts rms."""
+    gain_low = float(gain[0])
+    decade = frequency <= 10 * frequency[0]
+    if not gain_low > 0 or np.max(np.abs(gain[decade] / gain_low - 1)) > GAIN_FLATNESS:
+        raise BenchError(f"the stage-2 gain is not flat over the band's first decade (from {gain_low:.4g})")
+
+    # Refuse a band whose top decade still carries noise
+    power = np.concatenate(([0.0], np.cumsum(0.5 * (noise_density[1:] ** 2 + noise_density[:-1] ** 2)
+                                              * np.diff(noise_frequency))))
+    top = power[-1] - np.interp(noise_frequency[-1] / 10, noise_frequency, power)
+    if not power[-1] > 0 or top > BAND_TAIL_FRACTION * power[-1]:
+        raise BenchError("the noise band does not cover the bandwidth of V2")
+    if not math.isfinite(onoise_total) or not onoise_total > 0:
+        raise BenchError(f"onoise_total is not a positive number: {onoise_total!r}")
+    return gain_low, onoise_total / gain_low
+
+
 def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -146,14 +311,20 @@ def compile_sequencer(folder):
     vvp = folder / "sequencer.vvp"
     sources = [ROOT / "rtl" / "akaveil_sequencer.sv", ROOT / "benches" / "akaveil_sequencer_cosim.sv"]
     print("macro: compiling the sequencer with Icarus", flush=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], check=True)
+    parameters = [f"-Pakaveil_sequencer_cosim.WAKE_CYCLES={WAKE_CYCLES}",
+                  f"-Pakaveil_sequencer_cosim.PRE_CYCLES={PRE_CYCLES}",
+                  f"-Pakaveil_sequencer_cosim.EVAL_CYCLES={EVAL_CYCLES}"]
+    subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(vvp), *map(str, sources)], check=True)
     return vvp
 
 
-def operating_point(header, netlist, folder):
+def op_probes():
     probes = [cell_node(r, c, node) for r in range(ROWS) for c in range(COLUMNS) for node in ("vm1", "v2", "v3")]
-    probes += [vvdd_node(c) for c in range(COLUMNS)] + list(BIAS_NODES.values())
-    text, cpu = run_ngspice(op_deck(header, netlist, probes), folder, "op")
+    return probes + [vvdd_node(c) for c in range(COLUMNS)] + list(BIAS_NODES.values())
+
+
+def operating_point(header, netlist, folder):
+    text, cpu = run_ngspice(op_deck(header, netlist, op_probes()), folder, "op")
     values = waveforms.read_op_values(text)
 
     def value(node):
@@ -162,30 +333,79 @@ def operating_point(header, netlist, folder):
         except KeyError:
             raise BenchError(f"the operating point printed no v({node})") from None
 
-    stage3 = np.array([[value(cell_node(r, c, "v3")) for c in range(COLUMNS)] for r in range(ROWS)])
+    def cells(node):
+        return np.array([[value(cell_node(r, c, node)) for c in range(COLUMNS)] for r in range(ROWS)])
+
     print_fingerprint = measure.fingerprint(*(value(cell_node(r, c, "vm1")) for r, c in FINGERPRINT_CELLS),
-                                            value(vvdd_node(0)))
-    return {"stage3": stage3, "vmid": value(BIAS_NODES["vmid"]), "fingerprint": print_fingerprint,
+                                            value(vvdd_node(0)), value(BIAS_NODES["vnw"]))
+    return {"vm1": cells("vm1"), "v2": cells("v2"), "stage3": cells("v3"), "vmid": value(BIAS_NODES["vmid"]),
+            "vvdd0": value(vvdd_node(0)), "vnw": value(BIAS_NODES["vnw"]), "fingerprint": print_fingerprint,
             "values": values, "cpu": cpu}
+
+
+def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw):
+    deck = cell_deck(header, netlist, open_cell(netlist_text), READ_LOAD, vvdd, vnw)
+    text, cpu = run_ngspice(deck, folder, "cell")
+    gain, noise = cell_results(text, folder / CELL_AC_FILE, folder / CELL_NOISE_FILE)
+    return {"gain": gain, "noise": noise, "cpu": cpu}
+
+
+def cell_results(log_text, ac_file, noise_file):
+    """Stage-2 gain and input-referred noise from the cell bench's log and sweep files."""
+    values = waveforms.read_op_values(log_text)
+    if "onoise_total" not in values:
+        raise BenchError("the cell bench printed no onoise_total")
+    frequency, gain = read_sweep(ac_file, "frequency", "cell_gain")
+    noise_frequency, density = read_sweep(noise_file, "frequency", "onoise_spectrum")
+    return cell_figures(frequency, gain, noise_frequency, density, values["onoise_total"])
+
+
+def transient_saves(netlist_text):
+    """Vectors of the transient, with the header, bleed and block currents among them."""
+    saves = ["v(en)", "v(clk)", "v(strobe)", "v(pre)"] + [f"v(bit{c})" for c in range(COLUMNS)]
+    saves += [f"v({node})" for node in BIAS_NODES.values()] + [f"v({vvdd_node(c)})" for c in range(COLUMNS)]
+    saves += [f"v({cell_node(r, c, 'vm1')})" for r, c in FINGERPRINT_CELLS] + ["i(vdda)"]
+    header, bleed = follower_devices(netlist_text)
+    headers = [(device_current(f"xmacro.xcol{c}{header[0]}", header[1], header[2]), header[3]) for c in range(COLUMNS)]
+    bleeds = [(device_current(f"xmacro.xcol{c}{bleed[0]}", bleed[1], bleed[2]), bleed[3]) for c in range(COLUMNS)]
+    blocks = {}
+    for name, cell, path in (("reference", "akaveil_reference", "xmacro.xreference"), ("bias", "akaveil_bias", "xmacro.xbias")):
+        blocks[name] = [(device_current(path, instance, model), sign) for instance, model, sign in supply_devices(netlist_text, cell)]
+    saves += [name for name, _ in headers + bleeds] + [name for devices in blocks.values() for name, _ in devices]
+    return saves, headers, bleeds, blocks
 
 
 def transient(header, netlist, folder, netlist_text):
     vvp = compile_sequencer(folder)
-
-    # Save the nodes and the supply currents that the figures need
-    saves = ["v(en)", "v(clk)", "v(strobe)"] + [f"v(bit{c})" for c in range(COLUMNS)]
-    saves += [f"v({node})" for node in BIAS_NODES.values()] + [f"v({vvdd_node(c)})" for c in range(COLUMNS)]
-    saves += [f"v({cell_node(r, c, 'vm1')})" for r, c in FINGERPRINT_CELLS] + ["i(vdda)"]
-    headers = [device_current(f"xmacro.xcol{c}.xfollower", "xhd", "sky130_fd_pr__pfet_01v8") for c in range(COLUMNS)]
-    bleeds = [device_current(f"xmacro.xcol{c}.xfollower", "xbl", "sky130_fd_pr__nfet_01v8") for c in range(COLUMNS)]
-    blocks = {}
-    for name, cell, path in (("reference", "akaveil_reference", "xmacro.xreference"), ("bias", "akaveil_bias", "xmacro.xbias")):
-        blocks[name] = [(device_current(path, instance, model), sign) for instance, model, sign in supply_devices(netlist_text, cell)]
-    saves += headers + bleeds + [name for devices in blocks.values() for name, _ in devices]
-
+    saves, headers, bleeds, blocks = transient_saves(netlist_text)
     wave_file = folder / "macro.txt"
     _, cpu = run_ngspice(transient_deck(header, netlist, vvp.name, saves, wave_file.name), folder, "tran")
     return waveforms.read_wrdata(wave_file), headers, bleeds, blocks, cpu
+
+
+def read_nodes():
+    """Labels of the read's analog nodes, mapped to their saved vectors."""
+    nodes = {name: f"v({node})" for name, node in BIAS_NODES.items()}
+    return nodes | {f"vvdd{c}": f"v({vvdd_node(c)})" for c in range(COLUMNS)}
+
+
+def transient_agreement(waves, op_values, at):
+    """Worst difference in mV between the transient at a time and the operating point.
+
+    The nodes are VM1 of the fingerprint cells, every VVDD and VNW.
+    """
+    probes = [cell_node(r, c, "vm1") for r, c in FINGERPRINT_CELLS] + [vvdd_node(c) for c in range(COLUMNS)]
+    probes.append(BIAS_NODES["vnw"])
+    worst = 0.0
+    for node in probes:
+        name = f"v({node})"
+        if name not in waves:
+            raise BenchError(f"the transient saved no {name}")
+        if name not in op_values:
+            raise BenchError(f"the operating point printed no {name}")
+        tran_mv = 1e3 * float(measure.sample(waves["time"], waves[name], at))
+        worst = max(worst, abs(tran_mv - 1e3 * op_values[name]))
+    return worst
 
 
 def block_currents(waves, headers, bleeds, blocks, start, stop):
@@ -197,8 +417,8 @@ def block_currents(waves, headers, bleeds, blocks, start, stop):
     total = measure.active_current_ua(time_axis, waves["i(vdda)"], start, stop)
     reference = sum(average([name], sign) for name, sign in blocks["reference"])
     bias = sum(average([name], sign) for name, sign in blocks["bias"])
-    follower = average(bleeds, 1)
-    array = average(headers, 1) - follower
+    follower = sum(average([name], sign) for name, sign in bleeds)
+    array = sum(average([name], sign) for name, sign in headers) - follower
     latch = total - reference - bias - follower - array
     return {"reference": reference, "bias": bias, "follower": follower, "array": array, "latch": latch}
 
@@ -235,23 +455,22 @@ def main(argv=None):
     started = time.time()
     try:
         netlist_text = Path(netlist).read_text()
+        use_netlist(netlist_text)
         op = operating_point(header, netlist, folder)
+        cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd0"], op["vnw"])
+        offsets = measure.stage1_offsets(op["vm1"], op["v2"], cell["gain"])
+        marginal = measure.marginal_cells(offsets, cell["noise"])
         waves, headers, bleeds, blocks, tran_cpu = transient(header, netlist, folder, netlist_text)
-        read = measure.Read.from_waveforms(
-            waves, vdd, nodes={name: f"v({node})" for name, node in BIAS_NODES.items()} | {
-                f"vvdd{c}": f"v({vvdd_node(c)})" for c in range(COLUMNS)})
-        figures = measure.evaluate(read, op["stage3"], op["vmid"])
+        read = measure.Read.from_waveforms(waves, vdd, nodes=read_nodes())
+        figures = measure.evaluate(read, op["stage3"], op["vmid"], marginal)
+
+        # Compare the transient's awake state with the operating point
+        worst = transient_agreement(waves, op["values"], figures.captures[-1] - 10e-9)
     except (BenchError, waveforms.WaveformError, measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1
-
-    # Compare the transient's awake state with the operating point
-    quiet = figures.captures[-1] - 10e-9
-    probes = [cell_node(r, c, "vm1") for r, c in FINGERPRINT_CELLS] + [vvdd_node(c) for c in range(COLUMNS)]
-    tran_state = {node: 1e3 * float(measure.sample(waves["time"], waves[f"v({node})"], quiet)) for node in probes}
-    op_state = {node: 1e3 * op["values"][f"v({node})"] for node in probes}
-    worst = max(abs(tran_state[node] - op_state[node]) for node in probes)
     same = worst <= TRANSIENT_TOLERANCE_MV
+
     for name in measure.FINGERPRINT_NAMES:
         print(f"fingerprint_{name}_mv = {op['fingerprint'][name]:.4f}")
     print(f"fingerprint_tran_op_mv = {worst:.4f}")
@@ -268,8 +487,21 @@ def main(argv=None):
         print(f"{name}_current_ua = {abs(value):.4f}")
     if not figures.wake_found:
         print("macro: no row had all 16 bits valid; wake_us is the end of the read")
+
+    # Report the cell bench and the marginal cells
+    print(f"cell_gain = {cell['gain']:.4f}")
+    print(f"cell_noise_mv = {cell['noise'] * 1e3:.4f}")
+    print(f"macro: the cell noise is an estimate from .noise, V2 integrated from {NOISE_BAND_HZ[0]:g} Hz "
+          f"to {NOISE_BAND_HZ[1]:g} Hz and divided by the stage-2 gain")
+    print("macro: the one-cell bench draws its own mismatch, so cell_gain and cell_noise_mv "
+          "belong to the corner and not to this die")
+    print(f"marginal_cells = {int(np.count_nonzero(marginal))}")
+    print(f"bits_against_op = {int(np.count_nonzero(~figures.op_agrees))}")
+    print(f"forward_bias_max_mv = {figures.forward_bias_max_mv:.4f}")
+
     print(f"tran_cpu_s = {tran_cpu:.1f}")
     print(f"op_cpu_s = {op['cpu']:.1f}")
+    print(f"cell_cpu_s = {cell['cpu']:.1f}")
     print(f"macro: wall time {time.time() - started:.0f} s", flush=True)
 
     if not same:

@@ -16,12 +16,16 @@ SAMPLE_LEAD = 10e-9
 CAPTURE_GUARD = 10e-9
 BIT_LEAD = 1e-9
 SETTLE_FRACTION = 0.01
+REFERENCE_ROWS = slice(8, 16)
+PRECHARGE_WINDOW = 2e-3
 RAIL_FRACTION = 0.1
-OP_MARGIN = 0.050
+MARGINAL_SIGMAS = 3.0
 IDLE_DELAY = 1e-6
 IDLE_SPAN = 1e-6
 
-FINGERPRINT_NAMES = ("vm1_r0_c0", "vm1_r7_c7", "vm1_r15_c15", "vvdd_c0")
+BIAS_LABELS = ("vbp", "vbias", "vmid", "vpre", "vnw")
+NODE_LABELS = BIAS_LABELS + tuple(f"vvdd{column}" for column in range(COLUMNS))
+FINGERPRINT_NAMES = ("vm1_r0_c0", "vm1_r7_c7", "vm1_r15_c15", "vvdd_c0", "vnw")
 
 
 class MeasureError(Exception):
@@ -36,6 +40,7 @@ class Read:
     en: np.ndarray
     clk: np.ndarray
     strobe: np.ndarray
+    pre: np.ndarray
     bits: list[np.ndarray]
     nodes: dict[str, np.ndarray]
     vddd: float
@@ -53,12 +58,14 @@ class Read:
             raise MeasureError(f"clock_period must be positive, got {self.clock_period!r}")
         if len(self.bits) != COLUMNS:
             raise MeasureError(f"{len(self.bits)} bit waveforms, the macro has {COLUMNS} columns")
-        if not self.nodes:
-            raise MeasureError("no analog nodes to judge settling by")
+        missing = [label for label in NODE_LABELS if label not in self.nodes]
+        if missing:
+            raise MeasureError(f"the read has no {', '.join(missing)} to judge settling by")
 
         self.en = self._checked("v(en)", self.en)
         self.clk = self._checked("v(clk)", self.clk)
         self.strobe = self._checked("v(strobe)", self.strobe)
+        self.pre = self._checked("v(pre)", self.pre)
         self.bits = [self._checked(f"bit {column}", wave) for column, wave in enumerate(self.bits)]
         self.nodes = {name: self._checked(name, wave) for name, wave in self.nodes.items()}
 
@@ -66,6 +73,8 @@ class Read:
         wave = np.asarray(wave, dtype=float)
         if wave.shape != self.time.shape:
             raise MeasureError(f"{name} has {wave.size} points, time has {self.time.size}")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{name} holds values that are not finite")
         return wave
 
     @classmethod
@@ -78,6 +87,7 @@ class Read:
         en: str = "v(en)",
         clk: str = "v(clk)",
         strobe: str = "v(strobe)",
+        pre: str = "v(pre)",
         clock_period: float = 100e-9,
     ) -> Read:
         """Pick a read's vectors by name from a read_wrdata result.
@@ -101,6 +111,7 @@ class Read:
             en=vector(en),
             clk=vector(clk),
             strobe=vector(strobe),
+            pre=vector(pre),
             bits=[vector(name) for name in bits],
             nodes={label: vector(name) for label, name in nodes.items()},
             vddd=vddd,
@@ -116,14 +127,18 @@ class Figures:
     en_fall: float
     strobes: np.ndarray
     captures: np.ndarray
+    precharge_falls: np.ndarray
     samples: dict[str, np.ndarray]
+    precharge_vmid: np.ndarray
     settled: np.ndarray
     bit_volts: np.ndarray
     values: np.ndarray
     full_rail: np.ndarray
     op_agrees: np.ndarray
+    marginal: np.ndarray
     valid: np.ndarray
     valid_bits: int
+    forward_bias_max_mv: float
     key: list[int]
     key_hex: str
     ones_fraction: float
@@ -195,21 +210,54 @@ def capture_edges(read: Read, strobes: np.ndarray) -> np.ndarray:
     return captures
 
 
+def precharge_edges(read: Read, en_rise: float, strobes: np.ndarray) -> np.ndarray:
+    """The one falling crossing of v(pre) through vddd/2 before each row's strobe."""
+    falls = crossings(read.time, read.pre, read.vddd / 2, rising=False)
+    edges = np.empty(len(strobes))
+    previous = en_rise
+    for row, strobe in enumerate(strobes):
+        inside = falls[(falls > previous) & (falls < strobe)]
+        if inside.size != 1:
+            raise MeasureError(
+                f"v(pre) falls {inside.size} times between {previous:.9g} s and the strobe of row {row} "
+                f"at {strobe:.9g} s, a row has one fall"
+            )
+        edges[row] = inside[0]
+        previous = strobe
+    return edges
+
+
 # Rows and bits
 
-def node_samples(read: Read, strobes: np.ndarray) -> dict[str, np.ndarray]:
-    """Every analog node sampled 10 ns before each strobe edge."""
-    at = np.asarray(strobes) - SAMPLE_LEAD
-    return {name: sample(read.time, wave, at) for name, wave in read.nodes.items()}
+def node_samples(read: Read, strobes: np.ndarray, precharge_falls: np.ndarray) -> dict[str, np.ndarray]:
+    """VPRE 10 ns before each PRE fall, every other node 10 ns before each strobe edge."""
+    at_strobe = np.asarray(strobes) - SAMPLE_LEAD
+    at_precharge = np.asarray(precharge_falls) - SAMPLE_LEAD
+    return {name: sample(read.time, wave, at_precharge if name == "vpre" else at_strobe)
+            for name, wave in read.nodes.items()}
 
 
 def settled_rows(samples: Mapping[str, np.ndarray]) -> np.ndarray:
-    """Rows whose every node sample lies within 1% of the same node's last-row sample."""
+    """Rows whose every node sample lies within 1% of the median of that node over rows 8 to 15."""
+    if not samples:
+        raise MeasureError("no node samples to judge settling by")
     settled = np.ones(ROWS, dtype=bool)
-    for values in samples.values():
+    for name, values in samples.items():
         values = np.asarray(values, dtype=float)
-        settled &= np.abs(values - values[-1]) <= SETTLE_FRACTION * abs(values[-1])
+        if values.shape != (ROWS,) or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} needs {ROWS} finite samples, got {values.size}")
+        reference = float(np.median(values[REFERENCE_ROWS]))
+        settled &= np.abs(values - reference) <= SETTLE_FRACTION * abs(reference)
     return settled
+
+
+def precharged_rows(vpre, vmid) -> np.ndarray:
+    """Rows whose VPRE lies within 2 mV of VMID, both sampled before PRE falls."""
+    vpre = np.asarray(vpre, dtype=float)
+    vmid = np.asarray(vmid, dtype=float)
+    if vpre.shape != (ROWS,) or vmid.shape != (ROWS,):
+        raise MeasureError(f"VPRE and VMID need {ROWS} samples each, got {vpre.size} and {vmid.size}")
+    return np.abs(vpre - vmid) <= PRECHARGE_WINDOW
 
 
 def bit_levels(read: Read, captures: np.ndarray) -> np.ndarray:
@@ -229,26 +277,82 @@ def bit_values(volts: np.ndarray, vddd: float) -> np.ndarray:
     return (np.asarray(volts, dtype=float) > vddd / 2).astype(int)
 
 
-def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = None) -> np.ndarray:
-    """Bits whose value agrees with the operating point, [row, column].
+# Marginal cells
 
-    A bit is 1 when its stage-3 output is above VMID. Cells within 50 mV of
-    VMID are not judged and always agree. With no operating point every bit
+def _cell_array(name: str, values) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.shape != (ROWS, COLUMNS):
+        raise MeasureError(f"{name} has shape {array.shape}, the array has {(ROWS, COLUMNS)}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds values that are not finite")
+    return array
+
+
+def stage1_offsets(vm1, v2, gain: float) -> np.ndarray:
+    """VM1 minus the stage-2 trip point, (VM1 - V2) / (1 + A), volts [row, column].
+
+    Stage 2 inverts around its own trip point VM2, so V2 = VM2 - A (VM1 - VM2).
+    """
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"stage gain must be a positive number, got {gain!r}")
+    return (_cell_array("VM1", vm1) - _cell_array("V2", v2)) / (1 + gain)
+
+
+def marginal_cells(offsets, noise: float) -> np.ndarray:
+    """Cells whose stage-1 offset is smaller than three times the input-referred noise."""
+    if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not math.isfinite(noise) or noise <= 0:
+        raise MeasureError(f"cell noise must be a positive number, got {noise!r}")
+    return np.abs(_cell_array("stage-1 offsets", offsets)) < MARGINAL_SIGMAS * noise
+
+
+def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = None, marginal=None) -> np.ndarray:
+    """Bits that read the sign of their cell's operating point, [row, column].
+
+    The operating point says 1 when the stage-3 output is above VMID. Marginal
+    cells are not judged and always agree. With no operating point every bit
     agrees.
     """
     values = np.asarray(values)
-    if op_stage3 is None and op_vmid is None:
+    given = [item is not None for item in (op_stage3, op_vmid, marginal)]
+    if not any(given):
         return np.ones(values.shape, dtype=bool)
-    if op_stage3 is None or op_vmid is None:
-        raise MeasureError("the operating point check needs both op_stage3 and op_vmid")
-    stage3 = np.asarray(op_stage3, dtype=float)
-    if stage3.shape != values.shape:
-        raise MeasureError(f"op_stage3 has shape {stage3.shape}, the read has {values.shape}")
-    if not np.all(np.isfinite(stage3)) or not math.isfinite(op_vmid):
-        raise MeasureError("operating point values are not finite")
-    offset = stage3 - op_vmid
-    judged = np.abs(offset) > OP_MARGIN
-    return ~judged | (values == (offset > 0))
+    if not all(given):
+        raise MeasureError("the operating point check needs op_stage3, op_vmid and the marginal cells")
+    stage3 = _cell_array("op_stage3", op_stage3)
+    if not math.isfinite(op_vmid):
+        raise MeasureError(f"operating point VMID is not finite: {op_vmid!r}")
+    marginal = np.asarray(marginal)
+    if marginal.shape != (ROWS, COLUMNS) or marginal.dtype != bool:
+        raise MeasureError(f"marginal cells must be a boolean array of shape {(ROWS, COLUMNS)}")
+    return marginal | (values == (stage3 > op_vmid))
+
+
+# Forward bias
+
+def forward_bias_max_mv(time, vvdd: Sequence, vnw, start: float, stop: float) -> float:
+    """Largest VVDD[c] - VNW over every column and over [start, stop], mV."""
+    time = np.asarray(time, dtype=float)
+    if len(vvdd) != COLUMNS:
+        raise MeasureError(f"{len(vvdd)} VVDD waveforms, the macro has {COLUMNS} columns")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window from {start:.9g} to {stop:.9g} s is empty or outside the waveform")
+    vnw = np.asarray(vnw, dtype=float)
+    if vnw.shape != time.shape:
+        raise MeasureError(f"VNW has {vnw.size} points, time has {time.size}")
+
+    # Judge the difference at every point, since VVDD and VNW peak at different times
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    well = np.interp(points, time, vnw)
+    worst = -math.inf
+    for column, wave in enumerate(vvdd):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasureError(f"VVDD of column {column} has {wave.size} points, time has {time.size}")
+        worst = max(worst, float(np.max(np.interp(points, time, wave) - well)))
+    if not math.isfinite(worst):
+        raise MeasureError("forward bias is not finite")
+    return worst * 1e3
 
 
 def wake_time(en_rise: float, strobes: np.ndarray, valid: np.ndarray) -> tuple[float, bool]:
@@ -267,20 +371,26 @@ def wake_time(en_rise: float, strobes: np.ndarray, valid: np.ndarray) -> tuple[f
     return float((strobes[-1] + period - en_rise) * 1e6), False
 
 
-def evaluate(read: Read, op_stage3=None, op_vmid: float | None = None) -> Figures:
+def evaluate(read: Read, op_stage3=None, op_vmid: float | None = None, marginal=None) -> Figures:
     """Measure every bit figure of one read."""
     en_rise, en_fall = enable_edges(read.time, read.en, read.vddd)
     strobes = strobe_edges(read)
     captures = capture_edges(read, strobes)
+    precharge_falls = precharge_edges(read, en_rise, strobes)
 
     # Judge rows, bits and the operating point
-    samples = node_samples(read, strobes)
-    settled = settled_rows(samples)
+    samples = node_samples(read, strobes, precharge_falls)
+    precharge_vmid = sample(read.time, read.nodes["vmid"], precharge_falls - SAMPLE_LEAD)
+    settled = settled_rows(samples) & precharged_rows(samples["vpre"], precharge_vmid)
     volts = bit_levels(read, captures)
     values = bit_values(volts, read.vddd)
     rail = full_rail(volts, read.vddd)
-    agrees = op_agreement(values, op_stage3, op_vmid)
+    agrees = op_agreement(values, op_stage3, op_vmid, marginal)
     valid = settled[:, None] & rail & agrees
+
+    # Take the forward bias over the awake window
+    vvdd = [read.nodes[f"vvdd{column}"] for column in range(COLUMNS)]
+    forward_bias = forward_bias_max_mv(read.time, vvdd, read.nodes["vnw"], en_rise, en_fall)
 
     key = key_from_values(values)
     wake_us, wake_found = wake_time(en_rise, strobes, valid)
@@ -289,14 +399,18 @@ def evaluate(read: Read, op_stage3=None, op_vmid: float | None = None) -> Figure
         en_fall=en_fall,
         strobes=strobes,
         captures=captures,
+        precharge_falls=precharge_falls,
         samples=samples,
+        precharge_vmid=precharge_vmid,
         settled=settled,
         bit_volts=volts,
         values=values,
         full_rail=rail,
         op_agrees=agrees,
+        marginal=np.zeros((ROWS, COLUMNS), dtype=bool) if marginal is None else np.asarray(marginal),
         valid=valid,
         valid_bits=int(np.count_nonzero(valid)),
+        forward_bias_max_mv=forward_bias,
         key=key,
         key_hex=key_hex(key),
         ones_fraction=ones_fraction(key),
@@ -421,9 +535,10 @@ def block_current_ua(time, currents: Sequence, sign: int, start: float, stop: fl
 
 # Die fingerprint
 
-def fingerprint(vm1_r0_c0: float, vm1_r7_c7: float, vm1_r15_c15: float, vvdd_c0: float) -> dict[str, float]:
+def fingerprint(vm1_r0_c0: float, vm1_r7_c7: float, vm1_r15_c15: float, vvdd_c0: float,
+                vnw: float) -> dict[str, float]:
     """Die fingerprint in mV from node voltages in volts."""
-    volts = (vm1_r0_c0, vm1_r7_c7, vm1_r15_c15, vvdd_c0)
+    volts = (vm1_r0_c0, vm1_r7_c7, vm1_r15_c15, vvdd_c0, vnw)
     if not all(math.isfinite(value) for value in volts):
         raise MeasureError(f"fingerprint voltages are not finite: {volts}")
     return {name: value * 1e3 for name, value in zip(FINGERPRINT_NAMES, volts)}

@@ -1,6 +1,7 @@
 """Enrolment file tests."""
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -8,7 +9,8 @@ from akaveil import enrolment
 from akaveil.enrolment import EnrolmentError, Entry
 
 GENERATOR = "make enroll (benches/macro.py --enroll)"
-FINGERPRINT = {"vm1_r0_c0": 210.1234, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.875, "vvdd_c0": 451.25}
+FINGERPRINT = {"vm1_r0_c0": 210.1234, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.875, "vvdd_c0": 451.25, "vnw": 331.0625}
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def entries():
@@ -84,6 +86,36 @@ def test_fingerprint_missing_value_raises(tmp_path):
     path.write_text(json.dumps(document(fingerprint=partial)))
     with pytest.raises(EnrolmentError, match="vvdd_c0"):
         enrolment.load(path)
+
+
+def test_fingerprint_without_vnw_raises(tmp_path):
+    print("fingerprint without vnw, as enrolled before the n-well rail")
+    path = tmp_path / "enrolment.json"
+    partial = dict(FINGERPRINT)
+    del partial["vnw"]
+    path.write_text(json.dumps(document(fingerprint=partial)))
+    with pytest.raises(EnrolmentError, match="has no vnw; run make enroll"):
+        enrolment.load(path)
+    with pytest.raises(EnrolmentError, match="seed 1 has no vnw"):
+        enrolment.load(CASES / "enrolled_keys_without_vnw.json")
+
+
+def test_fingerprint_unknown_value_raises(tmp_path):
+    print("fingerprint with a value the bench does not print")
+    path = tmp_path / "enrolment.json"
+    path.write_text(json.dumps(document(fingerprint=dict(FINGERPRINT, vnw_c0=331.0))))
+    with pytest.raises(EnrolmentError, match="unknown values vnw_c0"):
+        enrolment.load(path)
+
+
+def test_write_refuses_fingerprint_without_vnw(tmp_path):
+    print("write with a fingerprint that lacks vnw leaves no file")
+    path = tmp_path / "enrolment.json"
+    partial = dict(FINGERPRINT)
+    del partial["vnw"]
+    with pytest.raises(EnrolmentError, match="vnw"):
+        enrolment.write(path, {1: Entry(key="0" * 64, fingerprint_mv=partial, corner="tt")}, GENERATOR)
+    assert not path.exists()
 
 
 def test_generator_must_come_first(tmp_path):

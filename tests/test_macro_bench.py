@@ -1,9 +1,15 @@
 """Macro bench helpers"""
 
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from akaveil import macro_bench, measure
+from akaveil import enrolment, macro_bench, measure
+from test_measure import known_key, synthetic_read
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """* cells
 .subckt akaveil_reference VDDA VSS EN VBP LOOP_OUT LOOP_IN
@@ -13,20 +19,47 @@ xodd VDDA EN X VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 xrev VDDA EN X VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1 RS VSS VSS sky130_fd_pr__res_high_po_0p35 l=48
 .ends akaveil_reference
-.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VPRE VBLEED
+.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VPRE VBLEED VNW
 xn1 VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends akaveil_bias
+.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VPRE VNW ROW0 PRE STROBE BIT
+X0 xcell0_v3 ROW0 read VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X7 xlatch_q1 EN_B xlatch_q2 VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X61 VDDA EN_B xfollower_drain VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X90 xcell0_v2 xcell0_vm1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+X162 VSS VBLEED vvdd VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+Cw0 read VSS 1e-15
+.ends akaveil_column
+"""
+
+SCHEMATIC = """* schematic column
+.subckt akaveil_follower VDDA VSS EN_B VBIAS VBLEED VVDD
+xhd DRAIN EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnat1 DRAIN VBIAS VVDD VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xbl VVDD VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends akaveil_follower
+.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VPRE VNW ROW0 PRE STROBE BIT
+xfollower VDDA VSS EN_B VBIAS VBLEED VVDD akaveil_follower
+xcell0 VVDD VSS VNW ROW0 READ akaveil_cell
+.ends akaveil_column
 """
 
 
+@pytest.fixture(autouse=True)
+def drawn_column():
+    macro_bench.use_netlist(NETLIST)
+    yield
+    macro_bench.use_netlist(NETLIST)
+
+
 def test_supply_devices_and_signs():
-    print("devices on VDDA, with the sign that makes id the current drawn from VDDA")
+    print("devices on VDDA, each with sign +1, a PMOS named drain-first on VDDA too")
     found = macro_bench.supply_devices(NETLIST, "akaveil_reference")
     print(f"  {found}")
     assert found == [
         ("xpdio", "sky130_fd_pr__pfet_01v8", 1),
         ("xodd", "sky130_fd_pr__nfet_01v8", 1),
-        ("xrev", "sky130_fd_pr__pfet_01v8", -1),
+        ("xrev", "sky130_fd_pr__pfet_01v8", 1),
     ]
 
 
@@ -47,12 +80,12 @@ def test_block_currents_split_the_supply():
         return np.where(on, amps, 0.0)
 
     waves = {"time": time}
-    headers = [f"@h{c}" for c in range(16)]
-    bleeds = [f"@b{c}" for c in range(16)]
-    for name in headers:
+    headers = [(f"@h{c}", 1) for c in range(16)]
+    bleeds = [(f"@b{c}", -1) for c in range(16)]
+    for name, _ in headers:
         waves[name] = flat(0.15e-6)
-    for name in bleeds:
-        waves[name] = flat(0.1e-6)
+    for name, _ in bleeds:
+        waves[name] = flat(-0.1e-6)
     waves["@r1"] = flat(0.25e-6)
     waves["@r2"] = flat(0.25e-6)
     waves["@g1"] = flat(1.5e-6)
@@ -74,14 +107,310 @@ def test_block_currents_refuse_a_missing_waveform():
     time = np.linspace(0.0, 1e-6, 11)
     waves = {"time": time, "i(vdda)": np.zeros_like(time)}
     with pytest.raises(KeyError):
-        macro_bench.block_currents(waves, ["@h0"], ["@b0"], {"reference": [], "bias": []}, 0.0, 1e-6)
+        macro_bench.block_currents(waves, [("@h0", 1)], [("@b0", 1)], {"reference": [], "bias": []}, 0.0, 1e-6)
 
 
 def test_node_names_follow_the_macro():
-    print("probe names match the macro's instance names")
+    print("probe names match the macro's instance names, flat in the drawn column")
+    assert macro_bench.cell_node(7, 3, "vm1") == "xmacro.xcol3.xcell7_vm1"
+    macro_bench.use_netlist(SCHEMATIC)
     assert macro_bench.cell_node(7, 3, "vm1") == "xmacro.xcol3.xcell7.vm1"
     assert macro_bench.vvdd_node(15) == "xmacro.xcol15.vvdd"
     assert macro_bench.device_current("xmacro.xbias", "xpb1", "sky130_fd_pr__pfet_01v8") == \
         "@m.xmacro.xbias.xpb1.msky130_fd_pr__pfet_01v8[id]"
     assert macro_bench.macro_instance().split()[:4] == ["xmacro", "vdda", "vddd", "0"]
     assert measure.COLUMNS == macro_bench.COLUMNS
+
+
+def test_transient_saves_precharge_and_well():
+    print("the transient saves v(pre), v(xmacro.vnw) and every VVDD, and writes them all")
+    netlist = NETLIST.replace("xn1 VBIAS VBIAS VSS VSS", "xn1 VDDA VBIAS VSS VSS")
+    saves, headers, bleeds, blocks = macro_bench.transient_saves(netlist)
+    assert blocks["bias"] == [("@m.xmacro.xbias.xn1.msky130_fd_pr__nfet_01v8[id]", 1)]
+    for name in ["v(pre)", "v(xmacro.vnw)", "v(xmacro.vmid)", "v(xmacro.vpre)"] + \
+            [f"v(xmacro.xcol{c}.vvdd)" for c in range(16)]:
+        assert saves.count(name) == 1, name
+    assert {name for name, _ in headers + bleeds} <= set(saves)
+    assert headers[5] == ("@m.xmacro.xcol5.x61.msky130_fd_pr__pfet_01v8[id]", 1)
+    assert bleeds[5] == ("@m.xmacro.xcol5.x162.msky130_fd_pr__nfet_01v8[id]", 1)
+    assert len(saves) == len(set(saves))
+    deck = macro_bench.transient_deck("/h.spice", "/n.spice", "sequencer.vvp", saves, "macro.txt")
+    lines = deck.splitlines()
+    save_line = next(line for line in lines if line.startswith("save "))
+    write_line = next(line for line in lines if line.startswith("wrdata "))
+    assert save_line.split()[1:] == saves
+    assert write_line.split()[2:] == saves
+    assert "v(pre)" in save_line.split() and "v(xmacro.vnw)" in write_line.split()
+
+
+def test_read_nodes_cover_the_settling_rule():
+    print("the read's node labels are exactly the labels that the settling rule needs")
+    nodes = macro_bench.read_nodes()
+    assert set(nodes) == set(measure.NODE_LABELS)
+    assert nodes["vnw"] == "v(xmacro.vnw)"
+    assert nodes["vpre"] == "v(xmacro.vpre)"
+    assert nodes["vvdd15"] == "v(xmacro.xcol15.vvdd)"
+
+
+def test_operating_point_probes_the_well():
+    print("the operating point prints VNW, every VVDD and every cell's three stages")
+    probes = macro_bench.op_probes()
+    assert "xmacro.vnw" in probes
+    assert len(probes) == 256 * 3 + 16 + 5
+    deck = macro_bench.op_deck("/h.spice", "/n.spice", probes)
+    assert "print v(xmacro.vnw)" in deck.splitlines()
+    assert "print v(xmacro.xcol9.xcell4_v2)" in deck.splitlines()
+
+
+def cell_deck_text():
+    netlist = (CASES / "akaveil_cell.spice").read_text()
+    cell = macro_bench.open_cell(netlist)
+    load = macro_bench.READ_LOAD
+    return cell, load, macro_bench.cell_deck("/run/header.spice", "/run/netlist.spice", cell, load, 0.5612, 0.3387)
+
+
+def test_cell_deck_opens_stage_2():
+    print("the cell copy moves only stage 2's gate to G2 and keeps every other terminal")
+    cell, load, _ = cell_deck_text()
+    devices = {line.split()[0]: line.split()[1:5] for line in cell}
+    assert devices["xn1"] == ["vm1", "vm1", "0", "0"]
+    assert devices["xp1"] == ["vm1", "vm1", "vvdd", "vnw"]
+    assert devices["xn2"] == ["v2", "g2", "0", "0"]
+    assert devices["xp2"] == ["v2", "g2", "vvdd", "vnw"]
+    assert devices["xn3a"] == ["v3", "v2", "0", "0"]
+    assert devices["xp3b"] == ["v3", "v2", "vvdd", "vnw"]
+    assert devices["xsw"] == ["read", "0", "v3", "0"]
+    assert sum("g2" in line.split() for line in cell) == 2
+    assert all("w=" in line and "ad=" in line for line in cell)
+    assert load == "xread read 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45"
+
+
+def test_cell_deck_runs_noise_on_one_thread_without_klu():
+    print("the cell deck includes the header and netlist, uses one thread and no KLU, and runs .ac and .noise")
+    cell, load, deck = cell_deck_text()
+    lines = deck.splitlines()
+    assert lines[0] == "* akaveil one-cell gain and noise"
+    assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/netlist.spice"']
+    assert "klu" not in deck.lower()
+    assert lines.count("set num_threads=1") == 1
+    assert not any(line.lower().startswith("set num_threads") and line != "set num_threads=1" for line in lines)
+    assert "vrail vvdd 0 0.5612" in lines and "vwell vnw 0 0.3387" in lines
+    assert "vinject inj vm1 dc 0 ac 1" in lines and "ccouple inj g2 1" in lines and "lbias v2 g2 1e12" in lines
+    assert "noise v(v2) vinject dec 20 1 1e+10" in lines
+    assert "ac dec 10 1 1e+10" in lines
+    assert load in lines and set(cell) <= set(lines)
+    assert not any(line.lower().startswith("x") and "akaveil_macro" in line for line in lines)
+
+
+def test_open_cell_refuses_a_cell_it_cannot_open():
+    print("a cell without VNW, or without a stage-2 pair, fails")
+    netlist = (CASES / "akaveil_cell.spice").read_text()
+    old_ports = netlist.replace(".subckt akaveil_cell VVDD VSS VNW ROW READ", ".subckt akaveil_cell VVDD VSS ROW READ")
+    with pytest.raises(macro_bench.BenchError, match="ports"):
+        macro_bench.open_cell(old_ports)
+    no_pmos = "\n".join(line for line in netlist.splitlines() if not line.startswith("xp2 "))
+    with pytest.raises(macro_bench.BenchError, match="stage 2"):
+        macro_bench.open_cell(no_pmos)
+    with pytest.raises(macro_bench.BenchError, match="not in the netlist"):
+        macro_bench.open_cell(NETLIST)
+
+
+def test_follower_devices_found_by_their_connections():
+    print("header and bleed of the drawn column and of the schematic follower, with their signs")
+    header, bleed = macro_bench.follower_devices(NETLIST)
+    print(f"  drawn: {header}, {bleed}")
+    assert header == ("", "x61", "sky130_fd_pr__pfet_01v8", 1)
+    assert bleed == ("", "x162", "sky130_fd_pr__nfet_01v8", 1)
+    macro_bench.use_netlist(SCHEMATIC)
+    header, bleed = macro_bench.follower_devices(SCHEMATIC)
+    print(f"  schematic: {header}, {bleed}")
+    assert header == (".xfollower", "xhd", "sky130_fd_pr__pfet_01v8", 1)
+    assert bleed == (".xfollower", "xbl", "sky130_fd_pr__nfet_01v8", 1)
+
+
+def test_follower_devices_refuse_a_column_without_them():
+    print("a column with no header, no bleed or two headers fails")
+    with pytest.raises(macro_bench.BenchError, match="0 headers"):
+        macro_bench.follower_devices(NETLIST.replace("X61 VDDA EN_B", "X61 VDDA EN"))
+    with pytest.raises(macro_bench.BenchError, match="0 bleeds"):
+        macro_bench.follower_devices(NETLIST.replace("X162 VSS VBLEED vvdd", "X162 VSS VBLEED other"))
+    with pytest.raises(macro_bench.BenchError, match="2 headers"):
+        macro_bench.follower_devices(NETLIST.replace("X7 xlatch_q1 EN_B", "X7 VDDA EN_B"))
+
+
+def test_cell_results_from_a_hand_run():
+    print("gain and noise from the cell deck run by hand at tt (no mismatch, VVDD 0.56 V, VNW 0.34 V)")
+    log = (CASES / "cell_tt.log").read_text()
+    gain, noise = macro_bench.cell_results(log, CASES / "cell_ac_tt.txt", CASES / "cell_noise_tt.txt")
+    print(f"  gain {gain:.4f}, noise {noise * 1e3:.4f} mV")
+    assert gain == pytest.approx(10.85993237, rel=1e-9)
+    assert noise == pytest.approx(3.354386446e-3 / 10.85993237, rel=1e-9)
+    with pytest.raises(macro_bench.BenchError, match="onoise_total"):
+        macro_bench.cell_results(log.replace("onoise_total", "onoise_other"), CASES / "cell_ac_tt.txt",
+                                 CASES / "cell_noise_tt.txt")
+
+
+def one_pole(frequency, low, corner):
+    return low / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def test_cell_figures_refer_the_noise_by_the_gain():
+    print("flat gain of 12 and one-pole noise: noise is onoise_total / 12")
+    frequency = np.logspace(0, 10, 101)
+    noise_frequency = np.logspace(0, 10, 201)
+    gain, noise = macro_bench.cell_figures(frequency, one_pole(frequency, 12.0, 5e4), noise_frequency,
+                                           one_pole(noise_frequency, 2e-5, 5e4), 3.6e-3)
+    assert gain == pytest.approx(12.0, rel=1e-6)
+    assert noise == pytest.approx(0.3e-3, rel=1e-6)
+
+
+def test_cell_figures_refuse_a_short_band_and_a_sloping_gain():
+    print("noise still flat at the band top, gain falling in the first decade, and a NaN total fail")
+    frequency = np.logspace(0, 10, 101)
+    noise_frequency = np.logspace(0, 10, 201)
+    flat_gain = one_pole(frequency, 12.0, 5e4)
+    with pytest.raises(macro_bench.BenchError, match="band"):
+        macro_bench.cell_figures(frequency, flat_gain, noise_frequency,
+                                 one_pole(noise_frequency, 2e-5, 5e9), 3.6e-3)
+    with pytest.raises(macro_bench.BenchError, match="flat"):
+        macro_bench.cell_figures(frequency, one_pole(frequency, 12.0, 3.0), noise_frequency,
+                                 one_pole(noise_frequency, 2e-5, 5e4), 3.6e-3)
+    with pytest.raises(macro_bench.BenchError, match="onoise_total"):
+        macro_bench.cell_figures(frequency, flat_gain, noise_frequency,
+                                 one_pole(noise_frequency, 2e-5, 5e4), math.nan)
+
+
+def test_read_sweep_refuses_garbled_files(tmp_path):
+    print("a sweep with the wrong header, a bad number or a falling frequency fails")
+    good = "frequency cell_gain\n1 10\n10 10\n"
+    cases = {
+        "header": "frequency other\n1 10\n10 10\n",
+        "number": "frequency cell_gain\n1 10\n10 abc\n",
+        "rise": "frequency cell_gain\n10 10\n1 10\n",
+        "short": "frequency cell_gain\n1 10\n",
+    }
+    path = tmp_path / "good.txt"
+    path.write_text(good)
+    frequency, gain = macro_bench.read_sweep(path, "frequency", "cell_gain")
+    assert list(frequency) == [1.0, 10.0] and list(gain) == [10.0, 10.0]
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(macro_bench.BenchError):
+            macro_bench.read_sweep(path, "frequency", "cell_gain")
+    with pytest.raises(macro_bench.BenchError):
+        macro_bench.read_sweep(tmp_path / "absent.txt", "frequency", "cell_gain")
+
+
+def agreement_case(vvdd_step_mv, vnw_step_mv):
+    """Transient and operating point that differ on VVDD of column 6 and on VNW by known steps."""
+    time = np.array([0.0, 1e-6, 2e-6])
+    op_values, waves = {}, {"time": time}
+    probes = [macro_bench.cell_node(r, c, "vm1") for r, c in macro_bench.FINGERPRINT_CELLS]
+    probes += [macro_bench.vvdd_node(c) for c in range(16)] + ["xmacro.vnw"]
+    for index, node in enumerate(probes):
+        op_values[f"v({node})"] = 0.3 + 0.01 * index
+        waves[f"v({node})"] = np.full(3, 0.3 + 0.01 * index)
+    waves["v(xmacro.xcol6.vvdd)"] = waves["v(xmacro.xcol6.vvdd)"] + np.array([0.0, vvdd_step_mv, 0.0]) * 1e-3
+    waves["v(xmacro.vnw)"] = waves["v(xmacro.vnw)"] + np.array([0.0, vnw_step_mv, 0.0]) * 1e-3
+    return waves, op_values
+
+
+@pytest.mark.parametrize("vvdd_step_mv, vnw_step_mv, worst", [(3.0, -6.0, 6.0), (-6.0, 3.0, 6.0), (4.0, -2.0, 4.0)])
+def test_transient_agreement_covers_vnw(vvdd_step_mv, vnw_step_mv, worst):
+    print(f"VVDD 6 off by {vvdd_step_mv} mV and VNW by {vnw_step_mv} mV at the sample")
+    waves, op_values = agreement_case(vvdd_step_mv, vnw_step_mv)
+    assert macro_bench.transient_agreement(waves, op_values, 1e-6) == pytest.approx(worst, abs=1e-9)
+    assert macro_bench.transient_agreement(waves, op_values, 0.5e-6) == pytest.approx(worst / 2, abs=1e-9)
+
+
+def test_transient_agreement_refuses_a_missing_node():
+    print("a transient without VNW and an operating point without VNW fail")
+    waves, op_values = agreement_case(0.0, 0.0)
+    partial = dict(waves)
+    del partial["v(xmacro.vnw)"]
+    with pytest.raises(macro_bench.BenchError, match="vnw"):
+        macro_bench.transient_agreement(partial, op_values, 1e-6)
+    del op_values["v(xmacro.vnw)"]
+    with pytest.raises(macro_bench.BenchError, match="vnw"):
+        macro_bench.transient_agreement(waves, op_values, 1e-6)
+
+
+def test_bench_refuses_an_enrolment_without_vnw(monkeypatch, tmp_path, capsys):
+    print("an enrolment file from before VNW stops the bench before any simulation")
+    monkeypatch.setattr(macro_bench, "ENROLMENT", CASES / "enrolled_keys_without_vnw.json")
+    monkeypatch.setattr(macro_bench, "operating_point", lambda *args: pytest.fail("the bench simulated"))
+    environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
+    assert macro_bench.main([]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "no vnw" in error and "make enroll" in error
+
+
+def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
+    print("the bench's main on a synthetic read prints the marginal cells, cell noise, VNW and forward bias")
+    key = known_key()
+    read = synthetic_read(key)
+    names = macro_bench.read_nodes()
+    waves = {"time": read.time, "v(en)": read.en, "v(clk)": read.clk, "v(strobe)": read.strobe, "v(pre)": read.pre}
+    waves.update({f"v(bit{c})": wave for c, wave in enumerate(read.bits)})
+    waves.update({names[label]: wave for label, wave in read.nodes.items()})
+
+    # Give the operating point the transient's levels and three marginal cells
+    values = np.array(key).reshape(16, 16)
+    offsets = np.where(values == 1, 5e-3, -5e-3)
+    for cell in ((1, 1), (8, 3), (14, 12)):
+        offsets[cell] = np.sign(offsets[cell]) * 0.5e-3
+    vm1 = np.full((16, 16), 0.38)
+    op_values = {name: float(read.nodes[label][0]) for label, name in names.items()}
+    for r, c in macro_bench.FINGERPRINT_CELLS:
+        name = f"v({macro_bench.cell_node(r, c, 'vm1')})"
+        op_values[name] = 0.38
+        waves[name] = np.full(read.time.shape, 0.38)
+    fingerprint = measure.fingerprint(0.38, 0.38, 0.38, 0.45, 0.33)
+    op = {"vm1": vm1, "v2": vm1 - 10 * offsets, "stage3": 0.38 + np.where(values == 1, 0.2, -0.2), "vmid": 0.38,
+          "vvdd0": 0.45, "vnw": 0.33, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
+
+    # Draw 5 uA from VDDA, split among the blocks
+    on = np.where((read.time >= 0.3e-6) & (read.time <= 12e-6), 1.0, 0.0)
+    headers = [(f"@h{c}", 1) for c in range(16)]
+    bleeds = [(f"@b{c}", 1) for c in range(16)]
+    waves.update({name: 0.15e-6 * on for name, _ in headers} | {name: 0.1e-6 * on for name, _ in bleeds})
+    waves.update({"@r": 0.5e-6 * on, "@g": 1.5e-6 * on, "i(vdda)": -5e-6 * on})
+    blocks = {"reference": [("@r", 1)], "bias": [("@g", 1)]}
+
+    enrolled = tmp_path / "enrolled.json"
+    enrolment_entry = {"key": measure.key_hex(key), "fingerprint_mv": fingerprint, "corner": "tt"}
+    enrolment.write(enrolled, {1: enrolment_entry}, "make enroll")
+    monkeypatch.setattr(macro_bench, "ENROLMENT", enrolled)
+    monkeypatch.setattr(macro_bench, "operating_point", lambda *args: op)
+    monkeypatch.setattr(macro_bench, "cell_bench", lambda *args: {"gain": 9.0, "noise": 0.3e-3, "cpu": 2.0})
+    monkeypatch.setattr(macro_bench, "transient", lambda *args: (waves, headers, bleeds, blocks, 3.0))
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(NETLIST)
+    environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
+
+    assert macro_bench.main([]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert figures["marginal_cells"] == "3"
+    assert figures["bits_against_op"] == "0"
+    assert figures["valid_bits"] == "256"
+    assert figures["cell_gain"] == "9.0000"
+    assert figures["cell_noise_mv"] == "0.3000"
+    assert figures["forward_bias_max_mv"] == "120.0000"
+    assert figures["fingerprint_vnw_mv"] == "330.0000"
+    assert figures["fingerprint_tran_op_mv"] == "0.0000"
+    assert figures["fingerprint_enrolled_mv"] == "0.0000"
+    assert figures["flipped_bits"] == "0"
+    assert "macro: the cell noise is an estimate from .noise" in output
+    assert not any(line.startswith(("Error", "ERROR", "Fatal", "error:")) for line in output.splitlines())

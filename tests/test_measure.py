@@ -1,6 +1,7 @@
 """Macro figure tests on synthetic reads."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -16,7 +17,8 @@ EN_RISE = 0.3e-6
 FIRST_STROBE = 3.7e-6
 EN_FALL = FIRST_STROBE + 15 * ROW_PERIOD + 2 * PERIOD
 STOP = EN_FALL + 2.5e-6
-LEVELS = {"vbp": 1.25, "vbias": 0.95, "vmid": 0.38, "vpre": 0.40}
+PRE_LEAD = 2 * PERIOD
+LEVELS = {"vbp": 1.25, "vbias": 0.95, "vmid": 0.38, "vpre": 0.3805, "vnw": 0.33}
 LEVELS.update({f"vvdd{column}": 0.45 for column in range(16)})
 
 
@@ -27,6 +29,17 @@ def known_key():
 
 def strobe_times(count=16):
     return FIRST_STROBE + ROW_PERIOD * np.arange(count)
+
+
+def precharge_samples():
+    return strobe_times() - PRE_LEAD - 10e-9
+
+
+def plateau(time, start, stop, height):
+    """Step of height held from start to stop, with 1 ns ramps outside both ends."""
+    rise = np.clip((time - start + EDGE) / EDGE, 0.0, 1.0)
+    fall = np.clip((stop + EDGE - time) / EDGE, 0.0, 1.0)
+    return height * np.minimum(rise, fall)
 
 
 def ramps(time, start_level, steps):
@@ -59,13 +72,16 @@ def synthetic_read(
     node_shapes=None,
     extra_times=(),
     clock_stop=None,
+    skip_precharge=(),
 ):
     """Build a read with exact edges.
 
     strobe_delay places each strobe after its launching clock edge, bit_delay
     places the latch output after the strobe, bit_levels overrides a bit's
     output volts as {(row, column): volts}, node_shapes replaces a node as
-    {name: function of time}.
+    {name: function of time}. PRE rises with EN, falls 200 ns before each
+    strobe and rises again 200 ns after it, except after row 15 and in the
+    rows of skip_precharge, where it stays high.
     """
     key = known_key() if key is None else key
     bit_levels = bit_levels or {}
@@ -81,7 +97,7 @@ def synthetic_read(
         clock_steps += [(rise, VDDD), (rise + PERIOD / 2, 0.0)]
 
     # Build the time grid from 2.5 ns steps and every ramp end
-    corners = [EN_RISE, EN_FALL, *strobes, *(strobes + 60e-9)]
+    corners = [EN_RISE, EN_FALL, *strobes, *(strobes + 60e-9), *(strobes - PRE_LEAD), *(strobes + PRE_LEAD)]
     corners += [rise for rise in clock_rises] + [rise + PERIOD / 2 for rise in clock_rises]
     corners += list(strobes + bit_delay)
     edge_points = [point + offset for point in corners for offset in (-EDGE / 2, EDGE / 2)]
@@ -90,6 +106,15 @@ def synthetic_read(
     en = ramps(time, 0.0, [(EN_RISE, VDDD), (EN_FALL, 0.0)])
     clk = ramps(time, 0.0, clock_steps)
     strobe = ramps(time, 0.0, [step for edge in strobes for step in ((edge, VDDD), (edge + 60e-9, 0.0))])
+
+    # Hold PRE high through the wait, then pulse it low around each strobe
+    pre_steps = [(EN_RISE, VDDD)]
+    for row, edge in enumerate(strobes[:16]):
+        if row not in skip_precharge:
+            pre_steps.append((edge - PRE_LEAD, 0.0))
+        if row < 15:
+            pre_steps.append((edge + PRE_LEAD, VDDD))
+    pre = ramps(time, 0.0, pre_steps)
 
     # Hold each row's bit until the next strobe
     bits = []
@@ -104,7 +129,7 @@ def synthetic_read(
     for name, level in LEVELS.items():
         shape = node_shapes.get(name)
         nodes[name] = shape(time) if shape else np.full(time.shape, level)
-    return Read(time=time, en=en, clk=clk, strobe=strobe, bits=bits, nodes=nodes, vddd=VDDD)
+    return Read(time=time, en=en, clk=clk, strobe=strobe, pre=pre, bits=bits, nodes=nodes, vddd=VDDD)
 
 
 def test_clean_read():
@@ -189,26 +214,154 @@ def test_dip_at_sample_time_invalidates_its_row():
 
 def test_slow_settling_invalidates_first_rows():
     tau = 1.0e-6
-    print(f"VMID settles with a {tau * 1e6} us time constant")
+    print(f"VBIAS settles with a {tau * 1e6} us time constant")
     samples = strobe_times() - 10e-9
 
-    # Count rows more than 1% from row 15 from the exponential itself
-    decay = np.exp(-(samples - EN_RISE) / tau)
-    excess = decay - decay[15] - 0.01 * (1 - decay[15])
+    # Count rows more than 1% from the median of rows 8 to 15 from the exponential itself
+    level = 1 - np.exp(-(samples - EN_RISE) / tau)
+    reference = np.median(level[8:])
+    excess = np.abs(level - reference) - 0.01 * reference
     k = int(np.count_nonzero(excess > 0))
-    assert 1 <= k <= 14
+    assert 1 <= k <= 8
     assert np.min(np.abs(excess)) > 1e-3
+    assert list(excess > 0) == [True] * k + [False] * (16 - k)
     print(f"  rows expected unsettled: {k}")
 
-    def vmid(time):
-        return 0.38 * (1 - np.exp(-np.clip(time - EN_RISE, 0.0, None) / tau))
+    def vbias(time):
+        return 0.95 * (1 - np.exp(-np.clip(time - EN_RISE, 0.0, None) / tau))
 
-    figures = measure.evaluate(synthetic_read(node_shapes={"vmid": vmid}, extra_times=samples))
+    figures = measure.evaluate(synthetic_read(node_shapes={"vbias": vbias}, extra_times=samples))
     assert list(figures.settled) == [False] * k + [True] * (16 - k)
     assert figures.valid_bits == 256 - 16 * k
     assert figures.wake_found
     assert figures.wake_us == pytest.approx((strobe_times()[k] - EN_RISE) * 1e6, abs=1e-9)
     print(f"  valid_bits {figures.valid_bits}, wake_us {figures.wake_us:.6f}")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_outlier_reference_row_leaves_other_rows_settled(sign):
+    print(f"VMID {sign * 3}% off in row 15 and {sign * 2}% off in row 3, both 10 ns before the strobe")
+    samples = strobe_times() - 10e-9
+    steps = [(samples[15], sign * 0.03), (samples[3], sign * 0.02)]
+
+    def vmid(time):
+        wave = np.full(time.shape, 0.38)
+        for at, fraction in steps:
+            wave += plateau(time, at - 5e-9, at + 5e-9, 0.38 * fraction)
+        return wave
+
+    extra = [at + offset for at, _ in steps for offset in (-6e-9, -5e-9, 5e-9, 6e-9)]
+    figures = measure.evaluate(synthetic_read(node_shapes={"vmid": vmid}, extra_times=extra))
+    assert figures.samples["vmid"][15] == pytest.approx(0.38 * (1 + sign * 0.03), abs=1e-12)
+    assert list(np.nonzero(~figures.settled)[0]) == [3, 15]
+    assert figures.valid_bits == 256 - 32
+    print(f"  unsettled rows {list(np.nonzero(~figures.settled)[0])}")
+
+
+def test_reference_is_rows_8_to_15():
+    print("VBP 2% high until row 8's strobe, steady from row 9")
+    stop = strobe_times()[8]
+
+    def vbp(time):
+        return 1.25 + plateau(time, EN_RISE, stop, 0.025)
+
+    figures = measure.evaluate(synthetic_read(node_shapes={"vbp": vbp}, extra_times=[stop, stop + EDGE]))
+    assert list(figures.settled) == [False] * 9 + [True] * 7
+    assert figures.valid_bits == 7 * 16
+    assert figures.wake_us == pytest.approx((strobe_times()[9] - EN_RISE) * 1e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_mv, settled", [(1.5, True), (-1.5, True), (2.5, False), (-2.5, False)])
+def test_precharge_level_against_vmid(offset_mv, settled):
+    print(f"VPRE {offset_mv:+} mV from VMID before row 5's PRE fall")
+    at = precharge_samples()[5]
+
+    def vpre(time):
+        return 0.38 + plateau(time, at - 30e-9, at + 5e-9, offset_mv * 1e-3)
+
+    extra = [at - 31e-9, at - 30e-9, at + 5e-9, at + 6e-9]
+    figures = measure.evaluate(synthetic_read(node_shapes={"vpre": vpre}, extra_times=extra))
+    assert figures.samples["vpre"][5] == pytest.approx(0.38 + offset_mv * 1e-3, abs=1e-12)
+    assert figures.precharge_vmid[5] == pytest.approx(0.38, abs=1e-12)
+    assert bool(figures.settled[5]) is settled
+    assert figures.valid_bits == (256 if settled else 240)
+
+
+@pytest.mark.parametrize("dip_at, settled", [("precharge", False), ("strobe", True)])
+def test_precharge_level_uses_vmid_at_the_same_instant(dip_at, settled):
+    print(f"VMID 3 mV low only at row 5's {dip_at} sample, VPRE steady 0.5 mV above VMID")
+    at = precharge_samples()[5] if dip_at == "precharge" else strobe_times()[5] - 10e-9
+
+    def vmid(time):
+        return 0.38 + plateau(time, at - 5e-9, at + 5e-9, -0.003)
+
+    extra = [at - 6e-9, at - 5e-9, at + 5e-9, at + 6e-9]
+    figures = measure.evaluate(synthetic_read(node_shapes={"vmid": vmid}, extra_times=extra))
+    assert figures.precharge_vmid[5] == pytest.approx(0.377 if dip_at == "precharge" else 0.38, abs=1e-12)
+    assert bool(figures.settled[5]) is settled
+    assert figures.valid_bits == (256 if settled else 240)
+
+
+def test_vpre_moves_freely_while_pre_is_low():
+    print("VPRE 6 mV low from each PRE fall until 20 ns after the next PRE rise")
+    strobes = strobe_times()
+    excursions = [(edge - PRE_LEAD + 5e-9, edge + PRE_LEAD + 20e-9) for edge in strobes]
+
+    def vpre(time):
+        wave = np.full(time.shape, 0.3805)
+        for start, stop in excursions:
+            wave += plateau(time, start, stop, -0.006)
+        return wave
+
+    extra = [point for start, stop in excursions for point in (start - EDGE, start, stop, stop + EDGE)]
+    read = synthetic_read(node_shapes={"vpre": vpre}, extra_times=extra)
+    assert measure.sample(read.time, read.nodes["vpre"], strobes[4] - 10e-9) == pytest.approx(0.3745)
+    assert measure.sample(read.time, read.nodes["vpre"], strobes[4] + PRE_LEAD - 10e-9) == pytest.approx(0.3745)
+    figures = measure.evaluate(read)
+    np.testing.assert_allclose(figures.precharge_falls, strobes - PRE_LEAD, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(figures.samples["vpre"], 0.3805, rtol=0, atol=1e-12)
+    assert figures.valid_bits == 256
+
+
+@pytest.mark.parametrize("fraction, settled", [(0.006, True), (-0.006, True), (0.015, False), (-0.015, False)])
+def test_vnw_window(fraction, settled):
+    print(f"VNW {fraction * 100:+}% off 10 ns before row 4's strobe")
+    at = strobe_times()[4] - 10e-9
+
+    def vnw(time):
+        return 0.33 + plateau(time, at - 20e-9, at + 5e-9, 0.33 * fraction)
+
+    extra = [at - 21e-9, at - 20e-9, at + 5e-9, at + 6e-9]
+    figures = measure.evaluate(synthetic_read(node_shapes={"vnw": vnw}, extra_times=extra))
+    assert bool(figures.settled[4]) is settled
+    assert figures.valid_bits == (256 if settled else 240)
+
+
+@pytest.mark.parametrize("label", ["vnw", "vpre", "vvdd9"])
+def test_missing_node_raises(label):
+    print(f"a read without {label}")
+    read = synthetic_read()
+    nodes = dict(read.nodes)
+    del nodes[label]
+    with pytest.raises(MeasureError, match=label):
+        Read(time=read.time, en=read.en, clk=read.clk, strobe=read.strobe, pre=read.pre, bits=read.bits,
+             nodes=nodes, vddd=VDDD)
+
+
+def test_garbled_node_raises():
+    print("a VNW waveform with a NaN and one cut short")
+    read = synthetic_read()
+    for broken in (np.where(read.time > 5e-6, np.nan, read.nodes["vnw"]), read.nodes["vnw"][:-3]):
+        nodes = dict(read.nodes, vnw=broken)
+        with pytest.raises(MeasureError, match="vnw"):
+            Read(time=read.time, en=read.en, clk=read.clk, strobe=read.strobe, pre=read.pre, bits=read.bits,
+                 nodes=nodes, vddd=VDDD)
+
+
+def test_missing_precharge_fall_raises():
+    print("PRE stays high through row 6")
+    with pytest.raises(MeasureError, match="row 6"):
+        measure.evaluate(synthetic_read(skip_precharge=(6,)))
 
 
 @pytest.mark.parametrize(
@@ -224,27 +377,123 @@ def test_rail_rule(fraction, valid, value):
     assert figures.wake_us == pytest.approx(3.4, abs=1e-9)
 
 
+def test_stage1_offset_referral():
+    print("offset (VM1 - V2) / (1 + A) with A = 9, in both signs")
+    vm1 = np.full((16, 16), 0.380)
+    v2 = np.full((16, 16), 0.380)
+    v2[2, 7] = 0.370
+    v2[11, 0] = 0.395
+    offsets = measure.stage1_offsets(vm1, v2, 9.0)
+    assert offsets[2, 7] == pytest.approx(1.0e-3, abs=1e-15)
+    assert offsets[11, 0] == pytest.approx(-1.5e-3, abs=1e-15)
+    assert np.count_nonzero(offsets) == 2
+    for gain in (0.0, -9.0, math.nan, True):
+        with pytest.raises(MeasureError, match="gain"):
+            measure.stage1_offsets(vm1, v2, gain)
+    with pytest.raises(MeasureError, match="V2"):
+        measure.stage1_offsets(vm1, v2[:15], 9.0)
+    with pytest.raises(MeasureError, match="VM1"):
+        measure.stage1_offsets(np.where(vm1 > 0, math.nan, vm1), v2, 9.0)
+
+
+def test_marginal_bound():
+    print("noise 0.3 mV: cells at +-0.8 and +-0.89 mV are marginal, +-0.91 and +-1.0 mV are not")
+    offsets = np.zeros((16, 16))
+    cases = {(0, 0): 0.8e-3, (0, 1): -0.8e-3, (0, 2): 0.89e-3, (0, 3): -0.89e-3,
+             (1, 0): 0.91e-3, (1, 1): -0.91e-3, (1, 2): 1.0e-3, (1, 3): -1.0e-3}
+    for cell, offset in cases.items():
+        offsets[cell] = offset
+    offsets[offsets == 0] = 5e-3
+    marginal = measure.marginal_cells(offsets, 0.3e-3)
+    assert sorted(zip(*np.nonzero(marginal))) == [(0, 0), (0, 1), (0, 2), (0, 3)]
+    for noise in (0.0, -0.3e-3, math.nan, None):
+        with pytest.raises(MeasureError, match="noise"):
+            measure.marginal_cells(offsets, noise)
+
+
 def test_operating_point_rule():
-    print("stage-3 60 mV above VMID read as 0 is invalid, 40 mV above stays valid")
+    print("a cell 11 mV above VMID read as 0 is invalid unless it is marginal")
     key = known_key()
     key[16 * 0 + 5] = 0
     key[16 * 9 + 2] = 0
     vmid = 0.38
     values = np.array(key).reshape(16, 16)
-    stage3 = vmid + np.where(values == 1, 0.2, -0.2)
-    stage3[0, 5] = vmid + 0.060
-    stage3[9, 2] = vmid + 0.040
 
-    figures = measure.evaluate(synthetic_read(key), op_stage3=stage3, op_vmid=vmid)
+    # Give every cell an offset of 5 mV in the direction of its bit
+    gain, noise = 9.0, 0.3e-3
+    offsets = np.where(values == 1, 5e-3, -5e-3)
+    stage3 = vmid + np.where(values == 1, 0.2, -0.2)
+    offsets[0, 5], stage3[0, 5] = 1.0e-3, vmid + 0.011
+    offsets[9, 2], stage3[9, 2] = 0.5e-3, vmid + 0.2
+    vm1 = np.full((16, 16), 0.38)
+    v2 = vm1 - (1 + gain) * offsets
+    marginal = measure.marginal_cells(measure.stage1_offsets(vm1, v2, gain), noise)
+    assert sorted(zip(*np.nonzero(marginal))) == [(9, 2)]
+
+    figures = measure.evaluate(synthetic_read(key), op_stage3=stage3, op_vmid=vmid, marginal=marginal)
     assert not figures.valid[0, 5]
     assert figures.valid[9, 2]
     assert figures.valid_bits == 255
     assert figures.wake_us == pytest.approx((strobe_times()[1] - EN_RISE) * 1e6, abs=1e-9)
 
+    # Flip the sign of every operating point: only the marginal cell stays valid
+    flipped = measure.evaluate(synthetic_read(key), op_stage3=2 * vmid - stage3, op_vmid=vmid, marginal=marginal)
+    assert list(zip(*np.nonzero(flipped.valid))) == [(0, 5), (9, 2)]
+
     with pytest.raises(MeasureError):
-        measure.evaluate(synthetic_read(key), op_vmid=vmid)
+        measure.evaluate(synthetic_read(key), op_stage3=stage3, op_vmid=vmid)
     with pytest.raises(MeasureError):
-        measure.evaluate(synthetic_read(key), op_stage3=stage3[:8], op_vmid=vmid)
+        measure.evaluate(synthetic_read(key), op_vmid=vmid, marginal=marginal)
+    with pytest.raises(MeasureError):
+        measure.evaluate(synthetic_read(key), op_stage3=stage3[:8], op_vmid=vmid, marginal=marginal)
+    with pytest.raises(MeasureError):
+        measure.evaluate(synthetic_read(key), op_stage3=stage3, op_vmid=vmid, marginal=marginal.astype(int))
+
+
+def bump_shapes(bumps):
+    """Node shapes that add (start, stop, volts) plateaus to the given nodes."""
+    def shape(name):
+        return lambda time: LEVELS[name] + sum(plateau(time, start, stop, volts) for start, stop, volts in bumps[name])
+    return {name: shape(name) for name in bumps}
+
+
+@pytest.mark.parametrize("order", ["column 3 first", "column 12 first"])
+def test_forward_bias_maximum(order):
+    print(f"VVDD bumps of 30 and 50 mV in two columns, {order}, and a 35 mV VNW dip between them")
+    first, second = (3, 12) if order == "column 3 first" else (12, 3)
+    bumps = {
+        f"vvdd{first}": [(1.0e-6, 1.1e-6, 0.030)],
+        f"vvdd{second}": [(2.0e-6, 2.1e-6, 0.050)],
+        "vnw": [(1.5e-6, 1.6e-6, -0.035)],
+    }
+    extra = [point for entries in bumps.values() for start, stop, _ in entries
+             for point in (start - EDGE, start, stop, stop + EDGE)]
+    figures = measure.evaluate(synthetic_read(node_shapes=bump_shapes(bumps), extra_times=extra))
+
+    # 450 + 50 - 330 mV, not the 450 + 50 - 295 mV of the two extremes at different times
+    assert figures.forward_bias_max_mv == pytest.approx(170.0, abs=1e-9)
+    assert figures.valid_bits == 256
+
+
+def test_forward_bias_window():
+    print("VNW pulled to VSS after EN falls and a VVDD spike before EN rises are ignored")
+    bumps = {"vnw": [(EN_FALL + 20e-9, STOP, -0.33)], "vvdd7": [(0.1e-6, 0.2e-6, 0.2)]}
+    extra = [point for entries in bumps.values() for start, stop, _ in entries
+             for point in (start - EDGE, start, stop, stop + EDGE)]
+    read = synthetic_read(node_shapes=bump_shapes(bumps), extra_times=extra)
+    figures = measure.evaluate(read)
+    assert figures.forward_bias_max_mv == pytest.approx(120.0, abs=1e-9)
+
+    # Open the window past EN's fall, and the grounded well shows
+    vvdd = [read.nodes[f"vvdd{column}"] for column in range(16)]
+    late = measure.forward_bias_max_mv(read.time, vvdd, read.nodes["vnw"], EN_RISE, EN_FALL + 1e-6)
+    assert late == pytest.approx(450.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="columns"):
+        measure.forward_bias_max_mv(read.time, vvdd[:15], read.nodes["vnw"], EN_RISE, EN_FALL)
+    with pytest.raises(MeasureError, match="window"):
+        measure.forward_bias_max_mv(read.time, vvdd, read.nodes["vnw"], EN_RISE, STOP + 1e-6)
+    with pytest.raises(MeasureError, match="VNW"):
+        measure.forward_bias_max_mv(read.time, vvdd, read.nodes["vnw"][:-1], EN_RISE, EN_FALL)
 
 
 def test_no_valid_row_reports_late_wake():
@@ -282,14 +531,17 @@ def test_missing_enable_fall_raises():
 def test_read_from_waveforms_names_missing_vector():
     print("Read.from_waveforms with a missing vector")
     read = synthetic_read()
-    waves = {"time": read.time, "v(en)": read.en, "v(clk)": read.clk, "v(strobe)": read.strobe}
+    waves = {"time": read.time, "v(en)": read.en, "v(clk)": read.clk, "v(strobe)": read.strobe, "v(pre)": read.pre}
     waves.update({f"v(bit{column})": wave for column, wave in enumerate(read.bits)})
     waves.update({f"v({name})": wave for name, wave in read.nodes.items()})
-    built = Read.from_waveforms(waves, VDDD, [f"v({name})" for name in LEVELS])
+    labels = {name: f"v({name})" for name in LEVELS}
+    built = Read.from_waveforms(waves, VDDD, labels)
     assert measure.evaluate(built).valid_bits == 256
-    del waves["v(bit7)"]
-    with pytest.raises(MeasureError, match="v\\(bit7\\)"):
-        Read.from_waveforms(waves, VDDD, [f"v({name})" for name in LEVELS])
+    for name in ("v(bit7)", "v(pre)"):
+        partial = dict(waves)
+        del partial[name]
+        with pytest.raises(MeasureError, match=re.escape(name)):
+            Read.from_waveforms(partial, VDDD, labels)
 
 
 def test_crossing_and_sample_interpolate():
@@ -426,20 +678,29 @@ def test_block_current():
 
 
 def test_fingerprint_compare():
-    print("fingerprint in mV and comparison within 0.1 mV")
-    first = measure.fingerprint(0.2101, 0.2205, 0.1999, 0.4512)
-    assert first == pytest.approx({"vm1_r0_c0": 210.1, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.9, "vvdd_c0": 451.2})
+    print("fingerprint in mV with VNW, and comparison within 0.1 mV")
+    first = measure.fingerprint(0.2101, 0.2205, 0.1999, 0.4512, 0.3307)
+    assert first == pytest.approx({"vm1_r0_c0": 210.1, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.9,
+                                   "vvdd_c0": 451.2, "vnw": 330.7})
     close = dict(first, vm1_r7_c7=first["vm1_r7_c7"] + 0.08)
     far = dict(first, vvdd_c0=first["vvdd_c0"] - 0.25)
+    well = dict(first, vnw=first["vnw"] + 0.15)
     worst, passed = measure.compare(first, close)
     assert worst == pytest.approx(0.08) and passed
     worst, passed = measure.compare(first, far)
     assert worst == pytest.approx(0.25) and not passed
+    worst, passed = measure.compare(well, first)
+    assert worst == pytest.approx(0.15) and not passed
     worst, passed = measure.compare(far, first, tolerance_mv=0.3)
     assert passed
-    partial = dict(first)
-    del partial["vvdd_c0"]
+    for name in ("vvdd_c0", "vnw"):
+        partial = dict(first)
+        del partial[name]
+        with pytest.raises(MeasureError):
+            measure.compare(first, partial)
+        with pytest.raises(MeasureError):
+            measure.compare(partial, first)
     with pytest.raises(MeasureError):
-        measure.compare(first, partial)
+        measure.fingerprint(0.2, math.nan, 0.2, 0.45, 0.33)
     with pytest.raises(MeasureError):
-        measure.fingerprint(0.2, math.nan, 0.2, 0.45)
+        measure.fingerprint(0.2, 0.2, 0.2, 0.45, math.inf)

@@ -18,11 +18,14 @@ from akaveil.cosim import cards  # noqa: E402
 VDD = 1.8
 PERIOD_NS = 100.0
 START_NS = 300.0
-WAKE_CYCLES = 30
+WAKE_CYCLES = 37
+PRE_CYCLES = 3
+EVAL_CYCLES = 8
+ROW_CYCLES = PRE_CYCLES + EVAL_CYCLES + 2
 ROWS = 16
 COLUMNS = 16
 BIT_CHANGE_NS = 150.0
-STOP_NS = 12000.0
+STOP_NS = 26000.0
 TOLERANCE_NS = 3.0
 OUTPUT_LOAD = "20f"
 
@@ -62,14 +65,14 @@ def start_edge_ns():
 
 
 def row_edge_ns(row):
-    return start_edge_ns() + (1 + WAKE_CYCLES + 5 * row) * PERIOD_NS
+    return start_edge_ns() + (1 + WAKE_CYCLES + ROW_CYCLES * row) * PERIOD_NS
 
 
 def bit_source(column):
-    """PWL that holds row r's bit from 150 ns after the row's first edge."""
+    """PWL that holds row r's bit from 150 ns after the row's ROW edge."""
     points = [(0.0, 0.0 if pattern_bit(0, column) else VDD)]
     for r in range(ROWS):
-        change = row_edge_ns(r) + BIT_CHANGE_NS
+        change = row_edge_ns(r) + PRE_CYCLES * PERIOD_NS + BIT_CHANGE_NS
         points.append((change, points[-1][1]))
         points.append((change + 1.0, VDD if pattern_bit(r, column) else 0.0))
     text = " ".join(f"{t:g}n {v:g}" for t, v in points)
@@ -191,7 +194,7 @@ def test_enable_window(run):
     high = run["columns"]["v(en)"].max()
     assert abs(high - VDD) <= 0.01 * VDD, f"EN high level {high:.3f} V, supply {VDD} V"
     cycles = (falls[0] - rises[0]) / PERIOD_NS
-    assert abs(cycles - (1 + WAKE_CYCLES + 5 * ROWS)) * PERIOD_NS <= TOLERANCE_NS, cycles
+    assert abs(cycles - (1 + WAKE_CYCLES + ROW_CYCLES * ROWS)) * PERIOD_NS <= TOLERANCE_NS, cycles
     progress(f"EN high for {cycles:.3f} cycles")
 
 
@@ -199,9 +202,9 @@ def test_row_slots(run):
     for r in range(ROWS):
         rises, falls = edges(run, f"ROW{r}")
         assert len(rises) == 1 and len(falls) == 1, (r, rises, falls)
-        assert_near(rises[0], row_edge_ns(r) + PERIOD_NS, f"ROW{r} rise")
-        assert_near(falls[0], row_edge_ns(r) + 4 * PERIOD_NS, f"ROW{r} fall")
-    progress("every row is high from cycle 1 to cycle 4 of its own slot, after PRE")
+        assert_near(rises[0], row_edge_ns(r) + PRE_CYCLES * PERIOD_NS, f"ROW{r} rise")
+        assert_near(falls[0], row_edge_ns(r) + (ROW_CYCLES - 1) * PERIOD_NS, f"ROW{r} fall")
+    progress(f"every row is high from cycle {PRE_CYCLES} to cycle {ROW_CYCLES - 1} of its own slot, after PRE")
 
 
 def test_precharge_and_strobe(run):
@@ -217,13 +220,14 @@ def test_precharge_and_strobe(run):
         slot = row_edge_ns(r)
         if r > 0:
             assert_near(pre_rises[r], slot, f"row {r} PRE rise")
-        assert_near(pre_falls[r], slot + PERIOD_NS, f"row {r} PRE fall")
-        assert_near(strobe_rises[r], slot + 3 * PERIOD_NS, f"row {r} STROBE rise")
-        assert_near(strobe_falls[r], slot + 4 * PERIOD_NS, f"row {r} STROBE fall")
+        assert_near(pre_falls[r], slot + PRE_CYCLES * PERIOD_NS, f"row {r} PRE fall")
+        assert_near(strobe_rises[r], slot + (ROW_CYCLES - 2) * PERIOD_NS, f"row {r} STROBE rise")
+        assert_near(strobe_falls[r], slot + (ROW_CYCLES - 1) * PERIOD_NS, f"row {r} STROBE fall")
 
     delay_us = (strobe_rises[0] - en_rise) / 1000
-    assert abs(delay_us - 3.4) * 1000 <= TOLERANCE_NS, delay_us
-    progress(f"PRE through the wait and in cycle 0, STROBE in cycle 3 of every row, first strobe {delay_us:.4f} us after EN")
+    assert abs(delay_us - 4.9) * 1000 <= TOLERANCE_NS, delay_us
+    progress(f"PRE through the wait and in the first {PRE_CYCLES} cycles, STROBE in cycle {ROW_CYCLES - 2} "
+             f"of every row, first strobe {delay_us:.4f} us after EN")
 
 
 def test_done_after_enable(run):
