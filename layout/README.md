@@ -1,0 +1,53 @@
+# Column layout
+
+The column is drawn by `akaveil_column.tcl`, a Magic script that places the kit's device generators and routes them on a fixed grid. It reads the device sizes from `spice/akaveil_cell.spice`, `spice/akaveil_follower.spice` and `spice/akaveil_latch.spice`, so a change of size or of the number of natives in the follower stack needs no edit here. Only devices with nf = 1 are drawn.
+
+From the bottom up, the column holds the latch with its matching capacitor, a dummy cell, cells 0 to 15, a second dummy cell, the follower (bleed, native stack and header) and the 16 by 16 um decap on VVDD. The decap is kept off the array, because over the array it would cover only some of the cells.
+
+Each cell is drawn by hand in local wiring. The NMOS row is sw, 3a, 3b, 2, 1 and a spare unit device, and the PMOS row is the same without sw. In every unit slot a poly column joins the NMOS and PMOS gates, and a metal-2 strap joins the two drains. In the band between the rows, a metal-1 strap joins the stage 3 gates to V2 and another joins the stage 1 and 2 gates to VM1. Because stage 2 sits left of stage 1, V2 leaves to the left and no VM1 wire crosses a V2 wire. V3 is joined by a metal-2 strap below the NMOS row. Only the column nets run through a cell: VSS below it, VVDD and VNW above it, READ in metal 3 over the row switches, and the row line in metal 2 from the left edge to its own switch gate.
+
+The latch and the follower are placed by rows. Every row has its source and drain wires in a channel of metal-2 tracks on one side and its gate wires in a channel on the other. Each track runs only from its first tap to its last, or out to its bus, and the tracks of one net are joined by a vertical metal-3 link. The latch's first row holds only the precharge and isolation devices, so that VPRE and VMID share a channel with no clocked net. The buses VSS, VVDD, VNW, VDDA and EN_B run in metal 3 on the right.
+
+## Matching
+
+Every cell is the same instance, placed without mirroring, so every cell has the same wiring and the same distance to its row line. Stages 1 and 2 each have a unit device on both sides, and every shape within 1.0 um of their diffusion repeats from slot to slot. Everything that tells the nets apart lies beyond that band. The VM1 strap runs on past stage 1 so that it has the length of the V2 strap, and VM1 and V2 carry the same wire on every layer. The spare device has every terminal on VSS, so LVS drops it. Its PMOS source returns to VSS round the right of the slot.
+
+The dummy cells have the same shapes as a cell, with short ties that put every device on VSS so that LVS drops them. The cells' wells are on VNW. The header's and the latch's wells are on VDDA. The latch input pair is drawn as two fingers each, in the order dummy, in1, in2, in2, in1, dummy.
+
+Above its first row the latch is mirrored about the axis between xcn1 and xcn2. The OP side (xcn1, xr1, xr3, xq4, xcp1, xq1) lies on the left and the ON side (xcn2, xr2, xr4, xb3, xcp2, xb1) on the right, with the source and drain of every right-hand device swapped so that it is drawn as the mirror image of its partner. Where the two halves of a pair meet, OP and ON share one track, and so do P1 and P2. In the gate channels, where the cross-coupled gates make OP and ON cross, they lie on adjacent tracks between two shields (VSS in the NMOS row, VDDA in the top row). OP is the lower of the two in both gate channels, so its stubs are the longer ones in the top row and ON's are in the NMOS row. The links of P1, OP, ON and P2 lie in that order across the axis, and the other links are set in mirrored pairs outside the core (CKB and BIT, STROBE and QB, Q and VMIDL).
+
+The script keeps the halves equal in three ways. A pair net's track takes the hull of its own span and its partner's mirrored span. A track that crosses the axis runs on past the outer pair links. A shield runs from 5.6 um left of the axis out to its bus. The input pair cannot be mirrored, because P1 has the outer fingers and P2 the inner ones. In the second row P1 is therefore placed next to the tap strip and P2 above a VDDA track, which evens out their totals.
+
+The matching capacitor's bottom plate lies over the VSS bus, 1.3 um clear of the VDDA bus. Its top plate is joined in metal 4 to a via on the lowest VMIDL track, because no other metal 3 may come within 1.2 um of the bottom plate.
+
+## Running
+
+`make layout` writes the layout and the LVS schematic under `build/layout/`, runs the pair check, then `signoff extract`, and then the coupling check on the extracted netlist. The schematic is `spice/akaveil_column.spice` with the cell, follower and latch appended.
+
+`check_pairs.py` reads the GDS with KLayout, finds stage 1 and stage 2 of every cell by their wiring and prints the figures below for each. It fails when stage 1 and stage 2 of a cell differ, or when a cell differs from cell 0. A device with every terminal on one net is taken as a spare and is not counted as a diode.
+
+| Figure | How it is found |
+|---|---|
+| W, L | the extracted transistor |
+| orientation | direction of the gate and side of the drain |
+| n-well distance | nearest n-well edge to the gate |
+| window | digest of every shape within 1.3 um (x) and 1.0 um (y) of the gate, from diffusion to metal 3 |
+| output-net wiring | area and perimeter of the stage's output net on each layer from poly to metal 4 |
+
+`check_coupling.py` reads `build/extracted/akaveil_column.spice` and prints the figures below for every cell and for the latch. It fails when any figure is over its limit.
+
+| Figure | Limit |
+|---|---|
+| coupling between any two of VM1, V2 and V3 of a cell | 0.5 fF |
+| coupling from a row line, PRE, STROBE or EN_B to VM1 or V2 | 0.2 fF |
+| coupling from a row line to V3 | 0.5 fF |
+| total capacitance of VM1 and of V2 | 4 fF |
+| difference between the totals of VM1 and V2 | 10% |
+| coupling of VMID or VPRE to a clocked latch node (ckb, op, on, p1, p2, tail, q, qb, STROBE, PRE) | 0.3 fF |
+| coupling of VPRE to READ and to VMIDL | 0.5 fF |
+| total capacitance of READ | 40 fF |
+| difference between the totals of OP and ON, and between those of P1 and P2 | 3% |
+
+A total is the sum of every extracted capacitor on the net. The check also prints the total of READ beside that of VMIDL with its MIM capacitor at the kit's typical 2.0 fF/um2 and 0.19 fF/um, and does not judge it.
+
+The sign-off configuration is `signoff/akaveil_column.toml`. Its fault `tests/faults/row_switch_next_row.patch` joins cell 7's row switch to row line 8, which LVS must report.
