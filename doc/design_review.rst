@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, and a review of the first circuit and of the changed plan added C1 to C12. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R2
      - Four replica inverters settle VMID with a time constant of several microseconds at ss_cold, so the first strobe sees VMID low.
      - serious
-     - VMID and VPRE each come from 40 stage-3 inverters on a replica rail of their own, with a kit capacitor each.
-     - wake_time and valid_bits rows of the macro bench at ss_cold
+     - VMID and VPRE each come from 40 inverters of 24 unit pairs on one shared replica rail, with 1 pF each, and their PMOS are forward biased like the cells'.
+     - wake bench (rail settling), wake_time and valid_bits rows of the macro bench at ss_cold
      - covered
    * - R3
      - Comparing every node with its value at the end of the read fails in every row, because strobes kick VMID and READ dips VVDD.
@@ -34,14 +34,14 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R4
      - A weak cell cannot move READ across VMID in 200 ns, so the previous row's level decides.
      - serious
-     - PRE precharges every READ to VPRE at the start of each row and through the wake wait, from a bank strong enough to absorb the READ lines' charge. Stage 3 is two stage-1 pairs in parallel. A row takes 5 cycles.
+     - PRE precharges every READ to VPRE for two cycles at the start of each row and through the wake wait, from a bank strong enough to absorb the READ lines' charge. Stage 3 is two stage-1 pairs in parallel. A row takes 8 cycles, 4 of them for evaluation.
      - flipped_bits rows at every corner
      - covered
    * - R5
      - At ff_hot the cells' current grows against the bleed and VVDD droops below 0.33 V.
      - serious
-     - The bias density puts VR near 0.56 V at tt, and every column has a bleed at the replica density.
-     - virtual_supply row at ff_hot
+     - VR comes from 16 diodes of 0.42 um by 3 um, near 0.61 V at tt, and every column has a bleed at the replica density.
+     - virtual_supply row at ff_hot, and the crossing of fast devices with high resistors at 70 C and 1.62 V (``make crossings``)
      - covered
    * - R6
      - The operating point of the macro bench is taken with EN low, so its fingerprint never matches the awake transient, and a latch may start metastable.
@@ -64,7 +64,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R9
      - The macro transient may not fit the CPU budget of CI.
      - serious
-     - The transient uses the KLU solver. The CPU time of each macro run is printed.
+     - The transient uses the KLU solver. The CPU time of each macro run and of its one-cell deck is printed.
      - tran_cpu_s of every macro run
      - covered
    * - R10
@@ -82,12 +82,85 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - S2
      - The layout matches cell to cell but not stage 1 to stage 2 inside a cell, so a systematic offset biases every key.
      - serious
-     - Stages 1 and 2 are to be drawn as a matched pair, with the same size, orientation, load, well-edge distance and neighbours.
-     - the column layout is not built yet
-     - open
+     - Stages 1 and 2 are drawn as a matched pair, with the same size, orientation, load, well-edge distance and neighbours.
+     - ``layout/check_pairs.py``, run by ``make layout`` in CI, fails where the two stages of any cell differ
+     - covered
    * - S3
      - The model reads each stage voltage from the operating point of the simulated die, so model_agreement passes by construction and says nothing of other dies.
      - moderate
      - The many-die cells are to be drawn from the joint typical-and-corner distribution of trip differences measured on the simulated dies, and that path is held to the same 2-point limit.
      - the model is not built yet
      - open
+   * - C1
+     - At ss, 0 C a unit inverter carries 4 to 16 pA, so the stage-1 nodes settle with a time constant near 10 us and the read returns the start-up state.
+     - serious
+     - Every cell PMOS sits in the n-well VNW, forward biased by 0.2 to 0.33 V, and VVDD sits near 0.66 V at ss_cold. The cell NMOS stays at 0.15 um (see the note on forward-biased cells).
+     - cell_settling bench at every corner, wake_time, valid_bits and flipped_bits rows at ss_cold
+     - covered
+   * - C2
+     - With 0.29 V of forward bias the plan's own figures give 6.2 to 7.0 us from EN to the first row at ss_cold.
+     - serious
+     - The one-cell bench chose the cell, and the wake wait was lengthened to 42 cycles. The ss_cold rows stay open until a measured design closes them.
+     - wake_time, valid_bits and flipped_bits rows at ss_cold
+     - covered
+   * - C3
+     - VPRE on its own replica rail sits 3 to 5 mV from VMID, which a weak cell cannot cross in time.
+     - serious
+     - VMID and VPRE come from identical banks on one replica rail. A bit of a marginal cell is not judged.
+     - VPRE-to-VMID rule of valid_bits, tests/test_measure.py
+     - covered
+   * - C4
+     - A replica of one native and one diode gives a common offset of 5 mV or more, so a die exceeds 0.70 V at ss_cold.
+     - moderate
+     - The replica holds 24 natives and 16 diodes, and the nominal VVDD at ss_cold is about 0.66 V.
+     - virtual_supply rows at ss_cold on both dies, crossing of slow devices with low resistors at 1.98 V
+     - covered
+   * - C5
+     - A trip-point bank alone charges the 5 pF of wells in about 2.8 us at ss_cold.
+     - moderate
+     - A small bank sets the target and a native follower with a sink from the reference drives VNW.
+     - wake bench, VNW in the settling rule of valid_bits
+     - covered
+   * - C6
+     - The raised rail and the forward bias raise the array current, and the shares at tt no longer add up.
+     - moderate
+     - The shares are printed by the macro bench, and the total is held to the specification's 20 uA.
+     - active_current row and the five block-current stretch rows
+     - covered
+   * - C7
+     - With VNW 7 mV low, every stage-1 node lags its stage-2 trip point in one direction while VMID looks settled.
+     - moderate
+     - VNW is sampled with the other rails, held to the same 1% window and printed with the fingerprint.
+     - tests/test_measure.py (VNW out of its window), macro bench
+     - covered
+   * - C8
+     - VPRE moves 4 to 7 mV with each row's pattern, and a rule that compares with row 15 alone failed four whole rows on one die.
+     - serious
+     - VPRE is sampled before each PRE fall against VMID, and every node is compared with the median of rows 8 to 15.
+     - tests/test_measure.py (outlier reference row, VPRE window in both signs)
+     - covered
+   * - C9
+     - The stage-3 output sits at a rail for offsets of about 1 mV, so a 50 mV rule on it exempts almost no cell.
+     - serious
+     - A cell is marginal when its stage-1 offset, (VM1 - V2)/(1 + A) with A from a one-cell deck, is below three times its .noise estimate. Every other cell must read its operating point's sign.
+     - tests/test_measure.py (cells on both sides of the bound), valid_bits rows
+     - covered
+   * - C10
+     - VVDD overshoots its final value at wake and the stage-1 nodes follow it.
+     - moderate
+     - Wake boosts on VBIAS and VBLEED that end below the final values. VBIAS and VVDD still overshoot, which the wake bench prints against the 5 mV budget.
+     - wake bench (stretch rows rail_overshoot_budget and rail_settle_budget)
+     - covered
+   * - C11
+     - The fingerprint tolerance of 0.1 mV between transient and operating point is below ngspice's own.
+     - moderate
+     - 20 nodes (three VM1, 16 VVDD and VNW) within 5 mV between transient and operating point, and 0.1 mV against the enrolled fingerprint at tt.
+     - every macro run, key_typical row
+     - covered
+   * - C12
+     - The native bins of 0.6 um and longer hold no DIBL, so the simulated line sensitivity may be optimistic.
+     - moderate
+     - One supply run with every native at 0.5 um bounds the figure (see the note on the native follower), and the datasheet is to give both.
+     - supply run with 0.5 um natives, recorded in the note on the native follower
+     - covered
+

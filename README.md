@@ -1,16 +1,17 @@
 # akaveil
 
-akaveil is a 256-bit weak PUF key macro for a battery-powered microcontroller on SKY130. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain, so the key comes from the native mismatch of the cells with no stabilization and no trim. The cells of each column run from a virtual supply VVDD that a native NMOS source follower (nfet_03v3_nvt) makes from a gate bias shared by all 16 columns. VVDD is then one NMOS Vgs at the bias density, so it tracks the threshold of the cells and rejects the main supply without an LDO. A SystemVerilog sequencer wakes the macro from full power-down, waits a fixed count, reads the 16 rows into 16 column latches and powers the analog down again.
+akaveil is a 256-bit weak PUF key macro for a battery-powered microcontroller on SKY130. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain, so the key comes from the native mismatch of the cells with no stabilization and no trim. The cells of each column run from a virtual supply VVDD that a native NMOS source follower (nfet_03v3_nvt) makes from a gate bias shared by all 16 columns. VVDD is then one NMOS Vgs at the bias density, so it tracks the threshold of the cells and rejects the main supply without an LDO. The cells' PMOS sit in an n-well VNW that the bias tree holds a trip point below VVDD, so they are forward body biased and settle fast enough at the slow, cold corner. A SystemVerilog sequencer wakes the macro from full power-down, waits a fixed count, reads the 16 rows into 16 column latches and powers the analog down again. One column (follower, 16 cells and latch) is drawn, and every transistor run simulates its extracted netlist.
 
 ```
-VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ─────────────────────────────┐
-      │  (beta multiplier,                ├─ VMID, VPRE (replica trip points)    │
-      │   start-up, EN)                   └─ VBLEED                              │
-      │                                                                          v
+VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
+      │  (beta multiplier,                ├─ VMID, VPRE (replica trip points)  │
+      │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
+      │                                   └─ VBLEED                            │
+      │                                                                        v
       └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
-                                                                          │ ROW[r]
-                                                                          v
-                      VPRE ─(PRE)─ READ[c] ─> StrongARM latch <─ VMID ─> BIT[c]
+                                                                        │ ROW[r]
+                                                                        v
+                    VPRE ─(PRE)─ READ[c] ─> StrongARM latch <─ VMID ─> BIT[c]
 VDDD ─ drivers (sky130_fd_sc_hd): EN_B, ROW[15:0], PRE, STROBE
 sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, key[255:0], en off
 ```
@@ -41,32 +42,32 @@ The simulated line sensitivity may be optimistic, because the kit's native model
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and the sign-off command `signoff`. The project relies on `signoff` for its verdict. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic and Netgen, a Python with the klayout module (`$PYTHON_EXE`), Python 3.11 with NumPy and pytest, and the sign-off command `signoff`. The project relies on `signoff` for its verdict. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands cover the normal work:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Wakes the macro at the typical corner for both fixed-seed dies and prints each key, its fraction of ones and its read figures. Seed 1 is the key of record. About 11 CPU minutes a die. |
-| `make check` | Runs the project's tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. CI (`.ci/run`) installs what it needs and calls this target. |
+| `make typ` | Wakes the macro at the typical corner for both fixed-seed dies and prints each key, its fraction of ones and its read figures. Seed 1 is the key of record. About 15 CPU minutes a die. |
+| `make check` | Runs the project's tests, draws and checks the column (`make layout`), then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. CI (`.ci/run`) installs what it needs and calls this target. |
 
-Further targets are `make corners` (bits that flip against the typical read at each corner), `make enroll` (writes `benches/enrolled_keys.json` from the typical read of both dies) and `make build` (compiles the sequencer with Icarus and checks that Yosys can synthesise it).
+Further targets are `make layout` (draws the column with Magic, checks its matched pairs and its coupling, extracts it and matches it), `make corners` (bits that flip against the typical read at each corner), `make enroll` (writes `benches/enrolled_keys.json` from the typical read of both dies), `make crossings` (the short benches once at the crossings of the specification's ranges, outside CI), `make picture` (the column's picture in `doc/`) and `make build` (compiles the sequencer with Icarus and checks that Yosys can synthesise it). Each macro-level ngspice run holds about 3.3 GB, so `make check` runs as many sign-off jobs as the memory allows.
 
 ## Operation
 
-The sequencer runs from the 10 MHz bench clock. WAKE_CYCLES sets the wait after EN, 30 cycles by default.
+The sequencer runs from the 10 MHz bench clock. Its parameters WAKE_CYCLES, PRE_CYCLES and EVAL_CYCLES set the wait after EN, the precharge and the evaluation of each row.
 
 | Step | Cycles | What happens |
 |---|---|---|
 | start | 1 | EN rises. EN_B falls, the headers turn on, the reference and bias tree start. PRE rises and holds every READ at VPRE. |
-| wait | WAKE_CYCLES | The bias nodes, every VVDD and the cells settle. |
-| row r, cycle 0 | 1 | ROW[r] rises while PRE holds READ at VPRE, so the row switch's charge goes to VPRE. |
-| row r, cycles 1 and 2 | 2 | PRE falls. READ moves from VPRE toward the selected cell's stage-3 output. |
-| row r, cycle 3 | 1 | STROBE rises and the latches decide. |
-| row r, cycle 4 | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
+| wait | WAKE_CYCLES (41) | The bias nodes, VNW, every VVDD and the cells settle. |
+| row r, precharge | PRE_CYCLES (3) | PRE is high with every row off, so READ returns to VPRE. |
+| row r, evaluation | EVAL_CYCLES (4) | PRE falls and ROW[r] rises. READ moves from VPRE toward the selected cell's stage-3 output. |
+| row r, strobe | 1 | STROBE rises and the latches decide. |
+| row r, capture | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
 | done | 1 | EN falls, done rises and the key holds. |
 
-The first strobe comes 3.4 us after EN, and a whole read takes 11.2 us. Because READ starts at the midpoint, a cell that drives it weakly errs toward the midpoint rather than toward the previous row's bit.
+The first strobe comes 4.9 us after EN, and a whole read takes 18.7 us. Because READ starts at the midpoint, a cell that drives it weakly errs toward the midpoint rather than toward the previous row's bit.
 
 ### Ports of the macro
 
@@ -83,9 +84,11 @@ The first strobe comes 3.4 us after EN, and a whole read takes 11.2 us. Because 
 
 ## Verification
 
-Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15 and VVDD of column 0). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. The bench `supply` sweeps both supplies at DC, and the bench `reference` shows the start-up and the loop gain of the current reference.
+Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15, VVDD of column 0 and VNW). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. A row of the read is settled when VBP, VBIAS, VMID, VNW and every VVDD lie within 1% of their median over rows 8 to 15 and VPRE lies within 2 mV of VMID as PRE falls. A bit is valid when its latch output is at a rail and, unless its cell is marginal, it reads its operating point's sign. A cell is marginal when its stage-1 offset is below three times its noise, which a one-cell deck estimates from .noise. The bench `supply` sweeps both supplies at DC, `reference` shows the start-up and the loop gain of the current reference, `wake` shows how every rail comes up, and `cell_settling` how fast one cell settles.
 
-The enrolled keys in `benches/enrolled_keys.json` are a generated file. `make enroll` writes it from the typical read of both dies, and it must run again whenever the netlist changes, because the mismatch draw follows the device order.
+The drawn column has its own configuration, `signoff/akaveil_column.toml`, which runs DRC, LVS, extraction and the line sensitivity of the extracted column on the schematic bias tree. `make layout` also runs two checks of the drawing: stages 1 and 2 of every cell must be a matched pair (`layout/check_pairs.py`), and the extracted couplings between a cell's nodes, from the row lines into the cells and in the latch must stay within limits (`layout/check_coupling.py`).
+
+The enrolled keys in `benches/enrolled_keys.json` are a generated file. `make enroll` writes it from the typical read of both dies, and it must run again whenever a netlist or the layout changes, because the mismatch draw follows the device order.
 
 The findings of the plan review, with the test or run that covers each, are in `doc/design_review.rst`. Design failures met so far are described in `doc/notes/`.
 
@@ -93,10 +96,12 @@ The findings of the plan review, with the test or run that covers each, are in `
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit per block: reference, bias tree, follower, cell, latch, drivers, column and macro |
-| `benches/` | The decks `supply.sp` and `reference.sp`, the macro bench `macro.py`, the sequencer's d_cosim wrapper and the enrolled keys |
+| `spice/` | One subcircuit per block: reference, bias tree, follower, cell, latch, drivers, column and macro |
+| `benches/` | The decks `supply.sp`, `reference.sp`, `wake.sp`, `cell_settling.sp` and `column_supply.sp`, the macro bench `macro.py`, the sequencer's d_cosim wrapper and the enrolled keys |
 | `rtl/` | The sequencer |
+| `layout/` | The Magic script that draws the column, its pair and coupling checks, and the script that draws its picture |
 | `akaveil/` | Measurement code of the macro bench and the enrolment file |
-| `tests/` | pytest tests of the measurement code and of the sequencer in d_cosim |
-| `signoff/` | The configuration, the locked copy of the specification's limits, and the pending list |
-| `doc/` | Design review table and design notes |
+| `tests/` | pytest tests of the measurement code and of the sequencer in d_cosim, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The configurations, the locked copy of the specification's limits, and the pending list |
+| `crossings/` | The configuration of the crossings, which CI does not run |
+| `doc/` | Design review table, design notes and the column's picture (`make picture` draws it from the GDS) |
