@@ -56,7 +56,9 @@ tran 5n 6u
 foreach node xmacro.vbias xmacro.vbleed xmacro.vmid xmacro.vpre xmacro.vnw xmacro.xcol0.vvdd xmacro.xcol1.vvdd xmacro.xcol2.vvdd xmacro.xcol3.vvdd xmacro.xcol4.vvdd xmacro.xcol5.vvdd xmacro.xcol6.vvdd xmacro.xcol7.vvdd xmacro.xcol8.vvdd xmacro.xcol9.vvdd xmacro.xcol10.vvdd xmacro.xcol11.vvdd xmacro.xcol12.vvdd xmacro.xcol13.vvdd xmacro.xcol14.vvdd xmacro.xcol15.vvdd
   meas tran final find v($node) at=5.9u
   meas tran peak max v($node) from=200n to=5.9u
-  let overshoot = (peak - final) * 1e3
+  * Clamp at zero, because the sampled peak can fall a few uV short of the
+  * interpolated final value on a rail that rises without overshoot.
+  let overshoot = ((peak - final) gt 0) * abs(peak - final) * 1e3
   let band = abs(v($node) - final) gt 0.01 * abs(final)
   let late = vecmax(band * (time - 200n)) * 1e6
   echo "rail_overshoot_mv = $&overshoot"

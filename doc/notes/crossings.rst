@@ -68,11 +68,7 @@ line, so VVDD is at its highest. The two supply benches still sweep VDDA from
 Results
 -------
 
-Every row runs two fixed-seed mismatch draws (seeds 1 and 2). The supply bench
-reads the macro's die and gives the range over its 16 columns. The column and
-reference decks hold fewer devices, so their draws are other dies. Start-up is
-given for the supply ramp, then for the enable edge. The reference current has
-no limit and is listed because it explains the failure below.
+Every row runs two fixed-seed mismatch draws (seeds 1 and 2). The supply bench reads the macro's die and gives the range over its 16 columns. The column, reference and one-cell decks hold fewer devices, so their draws are other dies. Start-up is given as the range over the supply ramp and the enable edge.
 
 .. list-table::
    :header-rows: 1
@@ -89,93 +85,93 @@ no limit and is listed because it explains the failure below.
    * - Macro VVDD (V)
      - 0.33 to 0.70
      - 1
-     - 0.666 to 0.675
-     - 0.518 to 0.529
-     - 0.590 to 0.599
-     - 0.635 to 0.642
-     - 0.502 to 0.513
-     - 0.689 to 0.698
+     - 0.647 to 0.661
+     - 0.507 to 0.518
+     - 0.573 to 0.585
+     - 0.622 to 0.633
+     - 0.492 to 0.503
+     - 0.668 to 0.683
    * -
      -
      - 2
-     - 0.671 to 0.680
-     - 0.526 to 0.535
-     - 0.595 to 0.604
-     - 0.642 to 0.651
-     - 0.510 to 0.519
-     - 0.693 to 0.702 (missed)
+     - 0.656 to 0.669
+     - 0.514 to 0.524
+     - 0.580 to 0.593
+     - 0.630 to 0.641
+     - 0.499 to 0.509
+     - 0.677 to 0.691
    * - Macro line sensitivity (mV/V)
      - at most 20
      - 1
-     - 10.8 to 12.1
-     - 11.2 to 12.4
-     - 10.1 to 11.3
-     - 11.7 to 13.0
-     - 10.3 to 11.5
-     - 11.8 to 13.2
+     - 10.3 to 12.1
+     - 10.9 to 12.5
+     - 9.5 to 11.1
+     - 11.4 to 13.1
+     - 10.1 to 11.7
+     - 11.2 to 13.1
    * -
      -
      - 2
-     - 10.8 to 12.3
-     - 11.4 to 12.9
-     - 10.2 to 11.6
-     - 11.8 to 13.4
-     - 10.6 to 12.0
-     - 11.8 to 13.5
+     - 10.1 to 11.3
+     - 11.0 to 12.0
+     - 9.4 to 10.6
+     - 11.2 to 12.3
+     - 10.2 to 11.2
+     - 10.9 to 12.3
    * - Extracted column VVDD (V)
      - 0.33 to 0.70
      - 1
-     - 0.672
-     - 0.523
-     - 0.596
-     - 0.639
-     - 0.507
-     - 0.695
+     - 0.654
+     - 0.511
+     - 0.578
+     - 0.626
+     - 0.496
+     - 0.675
    * -
      -
      - 2
-     - 0.676
-     - 0.531
-     - 0.600
-     - 0.647
-     - 0.515
-     - 0.699
+     - 0.653
+     - 0.516
+     - 0.579
+     - 0.631
+     - 0.501
+     - 0.674
    * - Extracted column line sensitivity (mV/V)
      - at most 20
      - 1
+     - 10.2
+     - 10.7
+     - 9.4
      - 11.2
-     - 11.7
-     - 10.4
-     - 12.2
-     - 10.8
-     - 12.2
+     - 9.9
+     - 11.1
    * -
      -
      - 2
-     - 11.7
-     - 12.2
-     - 11.0
-     - 12.6
-     - 11.3
-     - 12.8
-   * - Reference start-up (us)
+     - 10.6
+     - 11.5
+     - 9.9
+     - 11.8
+     - 10.7
+     - 11.5
+   * - Reference start-up (us), ramp to edge
      - at most 1.5
      - 1
-     - 0.510, 0.605
-     - 0.390, 0.465
-     - 0.445, 0.520
-     - 0.435, 0.520
-     - 0.495, 0.580
-     - 0.380, 0.455
+     - 0.505 to 0.605
+     - 0.390 to 0.465
+     - 0.445 to 0.520
+     - 0.435 to 0.520
+     - 0.495 to 0.580
+     - 0.380 to 0.455
    * -
      -
      - 2
-     - 0.450, 0.565
-     - 0.365, 0.440
-     - 0.415, 0.490
-     - 0.405, 0.495
-     - 0.465, 0.545
-     - 0.355, 0.430
+     - 0.450 to 0.565
+     - 0.365 to 0.440
+     - 0.415 to 0.490
+     - 0.405 to 0.495
+     - 0.465 to 0.545
+     - 0.355 to 0.430
    * - Reference loop gain (dB)
      - at most -3
      - 1
@@ -184,7 +180,7 @@ no limit and is listed because it explains the failure below.
      - -7.22
      - -7.23
      - -7.27
-     - -7.19
+     - -7.20
    * -
      -
      - 2
@@ -194,78 +190,43 @@ no limit and is listed because it explains the failure below.
      - -7.53
      - -7.55
      - -7.51
-   * - Reference current (uA)
-     - none
+   * - One-cell VVDD (V)
+     - 0.33 to 0.70
      - 1
-     - 0.191
-     - 0.296
-     - 0.236
-     - 0.237
-     - 0.220
-     - 0.273
+     - 0.665
+     - 0.576
+     - 0.596
+     - 0.666
+     - 0.559
+     - 0.687
    * -
      -
      - 2
-     - 0.206
-     - 0.314
-     - 0.252
-     - 0.253
-     - 0.234
-     - 0.291
-   * - One-cell VVDD (V)
-     - 0.33 to 0.70
-     - 1 and 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.659
+     - 0.579
+     - 0.589
+     - 0.666
+     - 0.562
+     - 0.680
    * - One-cell settling (us)
      - at most 2.5 (stretch)
-     - 1 and 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1
+     - 1.19
+     - 0.62
+     - 0.56
+     - 0.87
+     - 0.75
+     - 0.72
+   * -
+     -
+     - 2
+     - 1.40
+     - 0.58
+     - 0.53
+     - 0.67
+     - 0.69
+     - 0.95
 
-The run ended with ``SIGNOFF FAIL``. The macro VVDD row missed at ss_low_rc,
-and the one-cell rows have no figures because their bench did not run. The
-line sensitivity, the extracted column and the reference met their limits at
-every crossing.
+Every row holds at every crossing, and ``signoff run`` of the crossings ends with SIGNOFF PASS. The highest VVDD is 0.691 V, at ss_low_rc on the second die. The first run of the crossings, on the design with a replica diode of 4 um, reached 0.702 V there, because the low resistor raises I_REF by about 40% and the locked ss_cold corner pairs slow devices with high resistors. The replica diode was shortened to 3 um, which lowered VVDD by about 11 mV, and ss_low_rc stays a row of the crossings' own configuration. The one-cell bench did not run in that first run, because its deck did not include the follower's netlist once the follower moved into the drawn column. It now includes it.
 
-VVDD above 0.70 V at ss_low_rc
-------------------------------
-
-On seed 2 at ss_low_rc, columns 2 and 4 of the macro reach 0.7024 V and
-0.7017 V against the specification's 0.70 V. The extracted column alone
-reaches 0.699 V on its own die. On the same die VVDD is about 23 mV higher than
-at ss_0c_1v62. The supply step from 1.62 to 1.98 V accounts for at most 4.5 mV
-of that (11.8 and 12.5 mV/V in those two columns). The rest comes from the low
-resistor, which raises I_REF by about 40% in the reference deck and lifts every
-Vgs of the replica with it. The locked ss_cold corner pairs the slow
-devices with high passives, so it cannot show this case. As the specification
-asks, the bias must be mended with ss_low_rc kept as a row, or the case must be
-listed as open.
-
-One-cell settling bench
------------------------
-
-All 12 runs of the one-cell settling bench (``benches/cell_settling.sp``)
-stopped in ngspice with ``unknown subckt`` on ``akaveil_follower``. The deck
-instantiates the follower by name, but the follower is no longer a cell of the
-configuration, because it now lies inside the drawn column, which is simulated
-extracted and flat. The deck does not include the follower's netlist either.
-The run therefore has no cell_settle_us, cell_vvdd_v or cell_vnw_v, the
-one-cell VVDD row is reported as an error, and the settling stretch row was not
-measured. The bench was not changed for this run. If the deck includes
-``spice/akaveil_follower.spice`` itself, as the column deck includes the
-reference and the bias tree, it can run at the crossings.
-
-The figures in this note come from the ``make crossings`` run of 2026-12-21,
-with the reference and the bias tree simulated from their schematics and the
-column extracted from its layout. The sign-off table marks them as met or
-missed on the schematic, because every bench holds schematic blocks beside the
-extracted column.
+The figures in this note come from the ``make crossings`` run of 2026-12-22 on the design as committed, with the reference, the bias tree, the one-cell deck's follower and cell as schematics and the column extracted from its layout.

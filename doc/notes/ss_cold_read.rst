@@ -11,6 +11,32 @@ Three attempts were run at ss_cold with both dies, all on the schematic:
 2. Identical banks of 960 unit pairs for VMID and VPRE, with PRE held through the wake wait and the latch isolated from the kick of its neighbours. 106 and 144 valid bits, ones fraction 0.85 and 0.77, 78 and 101 flips.
 3. ROW raised with PRE, so that the row switch's charge went to VPRE. The cells then pulled VPRE down during the precharge, with 88 and 110 valid bits and ones fraction 0.25 and 0.19. This was reverted.
 
-The design keeps the second attempt. A longer evaluation window or a stronger stage 3 are the next steps. Both change the timing or the cell that the plan review fixed, so they are left for a later review.
+The first circuit kept the second attempt. The plan was then changed, and a fourth attempt built it: every cell PMOS forward biased from VNW (0.30 V at ss_cold), VVDD near 0.66 V at ss_cold, VMID and VPRE from identical banks of 960 unit pairs on one replica rail, wake boosts on VBIAS and VBLEED, and the read timing as parameters (see the note on forward-biased cells). The figures of this attempt, on both dies:
 
-The figures in this note come from schematic runs of the macro bench (signoff sim, both fixed-seed dies) at the corners named, made while the design changed, except where a single-device or column run is named.
+.. list-table::
+   :header-rows: 1
+
+   * - Column, timing (wait, precharge, evaluation)
+     - Valid bits at ss_cold
+     - Flips against tt
+     - Wake at ss_cold (us)
+   * - schematic, 42, 2, 4
+     - 16 and 167
+     - 8 and 8
+     - 5.7 and 9.7
+   * - extracted (first layout), 42, 2, 4
+     - 0 and 0, every bit 1
+     - not measured (the die check stopped the run)
+     - no valid row
+   * - extracted, 41, 3, 4
+     - 38 and 71
+     - not computed
+     - no valid row
+   * - extracted, 37, 3, 8
+     - 62 and 64
+     - 19 and 26
+     - 10.1 and 25.7
+
+On the schematic column the forward bias closed the flips at ss_cold (8 against 12), and the cells that still read against their operating point were weak ones whose stage-2 output had not reached its final value. The drawn column's READ line carries 36 fF of wiring where the schematic estimate had 14 fF, so a weak cell that reads 1 moves READ more slowly through the row switch, and at ss_cold 24 and 33 non-marginal cells read against their operating point, nearly all of them cells that should read 1 (ones fraction 0.38 and 0.39). Doubling the evaluation to 800 ns gained little. The next steps are a lighter READ line (a higher metal, or READ split at the middle of the column), a stronger stage-3 pull-up, or forward bias of the cell NMOS in a p-well isolated by deep n-well, which the architecture names. The last changes the cell's wells and needs a review first. The ss_cold rows stay open with these figures.
+
+The figures in this note come from runs of the macro bench (signoff sim, both fixed-seed dies) at the corners named, on the schematic column for the first three attempts and on the column named in the table for the fourth, made while the design changed.

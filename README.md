@@ -18,27 +18,30 @@ sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, ke
 
 ## Results
 
-Figures are from the schematic, with estimated wire loads, in the `signoff run` made for this revision on 2026-12-21. Each cell gives the range over the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
+Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics, in `signoff sim` runs of this revision made on 2026-12-22 (the macro bench in `make enroll` at tt and in one run at ss_cold and ff_hot, the short benches in one run at the three corners). Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.538 to 0.594 | 0.576 to 0.636 | 0.461 to 0.502 | met |
-| Line sensitivity (mV/V) | at most 20 | 7.9 to 17.2 | 7.9 to 17.7 | 8.0 to 16.2 | met |
-| Enable to first valid row (us) | at most 5 | 3.9 to 4.4 | 11.4 (no valid row) | 3.4 | missed at ss_cold |
-| Bits flipped against the typical read | at most 12 | 0 | 78 to 101 | 6 to 8 | missed at ss_cold |
-| Valid bits | 256 | 247 to 248 | 106 to 144 | 256 | missed at tt and ss_cold |
-| Fraction of ones | 0.40 to 0.60 | 0.508 to 0.512 | - | - | met |
-| Active analog current (uA) | at most 20 | 7.7 to 8.3 | - | - | met |
-| Powered-down analog current (nA) | at most 100 | - | - | 1.7 to 1.9 | met |
-| Typical read against the enrolled key (bits) | 0 | 0 | - | - | met |
-| Reference start-up (us) | at most 1.5 | 0.32 to 0.42 | 0.35 to 0.49 | 0.26 to 0.36 | met |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.599 to 0.619 | 0.647 to 0.670 | 0.511 to 0.528 | met |
+| Line sensitivity (mV/V) | at most 20 | 10.5 to 12.4 | 10.1 to 12.1 | 10.9 to 12.5 | met |
+| Line sensitivity, extracted column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | met |
+| Enable to first valid row (us) | at most 5 | 4.9, 8.8 | 10.1, 25.7 | 4.9, 4.9 | missed at tt and ss_cold |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 19, 26 | 1, 7 | missed at ss_cold |
+| Valid bits | 256 | 250, 249 | 62, 64 | 252, 254 | missed |
+| Fraction of ones | 0.40 to 0.60 | 0.457, 0.488 | - | - | met |
+| Active analog current (uA) | at most 20 | 8.7, 9.9 | - | - | met |
+| Powered-down analog current (nA) | at most 100 | - | - | 4.5, 4.1 | met |
+| Typical read against the enrolled key (bits) | 0 | 0, 0 | - | - | met |
+| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | met |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | met |
 | Model against the transistors (pp) | at most 2 | not built | not built | not built | open |
 | Sequencer bench, reset test and flow | 0 failures, no negative slack | not built | | | open |
 
-The stretch rows were measured in the same run. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner. At tt the block currents are 0.51 to 0.54 uA for the reference, 3.6 to 3.9 uA for the bias tree, 1.60 to 1.62 uA for the followers, 0.76 to 0.90 uA for the array and 1.29 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA.
+The drawn column is 7004 um2 (from LVS) with 589 fF of extracted wiring. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`, and its figures above come from a `signoff sim` run of that configuration on the same layout.
 
-The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). At ss_cold the cells and the stage-3 drive into READ are too slow for the 200 ns between PRE and STROBE, so that corner misses the wake, validity and flip rows. Every open row, with its best figure, is listed in `signoff/pending`.
+The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner. At tt the block currents are 0.49 to 0.53 uA for the reference, 3.7 to 4.2 uA for the bias tree, 1.6 to 2.1 uA for the followers, 1.5 to 1.6 uA for the array and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 8.7 and 9.9 uA meets the 10 uA budget. One cell settles in 0.62 to 0.81 us at tt and 1.19 to 1.40 us at ss_cold, within the 2.5 us budget. The rails miss their wake budgets: VBIAS overshoots by up to 97 mV, and the slowest rail leaves its 1% band 2.4 us after EN at tt and 3.1 us at ss_cold, against 5 mV and 1.0 us. The largest forward bias of the cells' PMOS is 0.37 V at ss_cold.
+
+The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). At ss_cold weak cells cannot pull the drawn READ line up within the evaluation, so that corner misses the wake, validity and flip rows (see the note on the read at ss_cold). Every open row, with its best figure, is listed in `signoff/pending`.
 
 ## Getting started
 
