@@ -51,7 +51,7 @@ Two commands cover the normal work:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Wakes the macro at the typical corner for both fixed-seed dies and prints each key, its fraction of ones and its read figures. Seed 1 is the key of record. About 15 CPU minutes a die. |
+| `make typ` | Wakes the macro at the typical corner for both fixed-seed dies and prints each key, its fraction of ones and its read figures. Seed 1 is the key of record. About 20 CPU minutes a die. |
 | `make check` | Runs the project's tests, draws and checks the column (`make layout`), then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. CI (`.ci/run`) installs what it needs and calls this target. |
 
 Further targets are `make layout` (draws the column with Magic, checks its matched pairs and its coupling, extracts it and matches it), `make corners` (bits that flip against the typical read at each corner), `make enroll` (writes `benches/enrolled_keys.json` from the typical read of both dies), `make crossings` (the short benches once at the crossings of the specification's ranges, outside CI), `make picture` (the column's picture in `doc/`) and `make build` (compiles the sequencer with Icarus and checks that Yosys can synthesise it). Each macro-level ngspice run holds about 3.3 GB, so `make check` runs as many sign-off jobs as the memory allows.
