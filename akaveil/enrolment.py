@@ -10,10 +10,12 @@ import tempfile
 from collections.abc import Mapping
 from dataclasses import dataclass
 
-from akaveil.measure import FINGERPRINT_NAMES
+from akaveil.measure import FINGERPRINT_NAMES, KEY_BITS
 
 _HEX_KEY = re.compile(r"[0-9a-fA-F]{64}")
 _FINGERPRINT_DECIMALS = 4
+_MARGIN_DECIMALS = 4
+FIELDS = ("key", "fingerprint_mv", "corner", "margins_mv", "noise_mv")
 
 
 class EnrolmentError(Exception):
@@ -25,6 +27,8 @@ class Entry:
     key: str
     fingerprint_mv: dict[str, float]
     corner: str
+    margins_mv: list[float]
+    noise_mv: float
 
 
 @dataclass
@@ -43,9 +47,9 @@ def _seed_number(seed) -> int:
 def _entry(seed, fields, where: str) -> Entry:
     if not isinstance(fields, Mapping):
         raise EnrolmentError(f"{where}: seed {seed} is not an object")
-    missing = [name for name in ("key", "fingerprint_mv", "corner") if name not in fields]
+    missing = [name for name in FIELDS if name not in fields]
     if missing:
-        raise EnrolmentError(f"{where}: seed {seed} has no {', '.join(missing)}")
+        raise EnrolmentError(f"{where}: seed {seed} has no {', '.join(missing)}; run make enroll")
 
     # Check the key
     key = fields["key"]
@@ -74,7 +78,21 @@ def _entry(seed, fields, where: str) -> Entry:
     corner = fields["corner"]
     if not isinstance(corner, str) or not corner:
         raise EnrolmentError(f"{where}: corner of seed {seed} is not a name: {corner!r}")
-    return Entry(key=key.lower(), fingerprint_mv=fingerprint, corner=corner)
+
+    # Check the typical read's margins and noise
+    margins = fields["margins_mv"]
+    if (not isinstance(margins, list) or len(margins) != KEY_BITS
+            or not all(_is_number(value) for value in margins)):
+        raise EnrolmentError(f"{where}: margins_mv of seed {seed} must be {KEY_BITS} numbers; run make enroll")
+    noise = fields["noise_mv"]
+    if not _is_number(noise) or noise <= 0:
+        raise EnrolmentError(f"{where}: noise_mv of seed {seed} is not a positive number: {noise!r}")
+    return Entry(key=key.lower(), fingerprint_mv=fingerprint, corner=corner,
+                 margins_mv=[float(value) for value in margins], noise_mv=float(noise))
+
+
+def _is_number(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def load(path: str | os.PathLike) -> Enrolment:
@@ -147,7 +165,7 @@ def write(path: str | os.PathLike, entries: Mapping, generated_by: str) -> None:
     for seed in sorted(entries, key=_seed_number):
         entry = entries[seed]
         if not isinstance(entry, Mapping):
-            entry = {"key": entry.key, "fingerprint_mv": entry.fingerprint_mv, "corner": entry.corner}
+            entry = {name: getattr(entry, name) for name in FIELDS}
         checked = _entry(seed, entry, "new entry")
         seeds[str(_seed_number(seed))] = {
             "corner": checked.corner,
@@ -156,6 +174,8 @@ def write(path: str | os.PathLike, entries: Mapping, generated_by: str) -> None:
                 for name in sorted(FINGERPRINT_NAMES)
             },
             "key": checked.key,
+            "margins_mv": [round(value, _MARGIN_DECIMALS) for value in checked.margins_mv],
+            "noise_mv": round(checked.noise_mv, _MARGIN_DECIMALS),
         }
     if len(seeds) != len(entries):
         raise EnrolmentError("entries name the same seed twice")

@@ -1,6 +1,7 @@
 """Macro bench"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from akaveil import cosim, enrolment, measure, waveforms
+from akaveil import cosim, enrolment, measure, model, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
@@ -55,6 +56,13 @@ CELL_NOISE_FILE = "cell_noise.txt"
 # tell dies apart. VNW is held to the same 5 mV, because a well that still moves
 # shifts every cell the same way. Two operating points of one die agree
 # exactly, so the enrolled fingerprint keeps 0.1 mV.
+# Model's operating points, a step toward the middle of each range
+SUPPLY_STEP_V = 0.1
+SUPPLY_MIDDLE_V = 1.8
+TEMP_STEP_C = 10.0
+TEMP_MIDDLE_C = 35.0
+MODEL_FILE = "model_parameters.json"
+
 TRANSIENT_TOLERANCE_MV = 5.0
 ENROLLED_TOLERANCE_MV = 0.1
 
@@ -181,17 +189,32 @@ def transient_deck(header, netlist, vvp, saves, wave_file):
     return "\n".join(lines) + "\n"
 
 
-def op_deck(header, netlist, probes):
+def model_steps(vdd, temp):
+    """Supply and temperature steps of the model's operating points, toward the middle of the range."""
+    supply = SUPPLY_STEP_V if vdd <= SUPPLY_MIDDLE_V else -SUPPLY_STEP_V
+    heat = TEMP_STEP_C if temp <= TEMP_MIDDLE_C else -TEMP_STEP_C
+    return supply, heat
+
+
+def op_deck(header, netlist, probes, commands=()):
     lines = ["* akaveil macro awake operating point"] + deck_head(header, netlist)
 
     # Hold the macro awake with rows, PRE and STROBE low
     lines += ["ven EN 0 {vdd}", "vpre PRE 0 0", "vstrobe STROBE 0 0"]
     lines += [f"vrow{r} ROW{r} 0 0" for r in range(ROWS)]
     lines += [f"cload{c} BIT{c} 0 5f" for c in range(COLUMNS)]
-    lines += [".options klu", ".control", "set num_threads=1", "op"]
+    lines += [".options klu", ".control", "set num_threads=1", *commands, "op"]
     lines += [f"print v({node})" for node in probes]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def step_commands(vdd, temp):
+    """Control lines of the model's supply step and temperature step."""
+    supply_step, temp_step = model_steps(vdd, temp)
+    supply = vdd + supply_step
+    return {"supply": [f"alter vdda dc={supply:.6g}", f"alter vddd dc={supply:.6g}"],
+            "temp": [f"option temp={temp + temp_step:.6g}"]}
 
 
 def open_cell(netlist_text):
@@ -323,10 +346,8 @@ def op_probes():
     return probes + [vvdd_node(c) for c in range(COLUMNS)] + list(BIAS_NODES.values())
 
 
-def operating_point(header, netlist, folder):
-    text, cpu = run_ngspice(op_deck(header, netlist, op_probes()), folder, "op")
-    values = waveforms.read_op_values(text)
-
+def op_state(values):
+    """Cell stage voltages, rails and fingerprint of one printed operating point."""
     def value(node):
         try:
             return values[f"v({node})"]
@@ -339,8 +360,40 @@ def operating_point(header, netlist, folder):
     print_fingerprint = measure.fingerprint(*(value(cell_node(r, c, "vm1")) for r, c in FINGERPRINT_CELLS),
                                             value(vvdd_node(0)), value(BIAS_NODES["vnw"]))
     return {"vm1": cells("vm1"), "v2": cells("v2"), "stage3": cells("v3"), "vmid": value(BIAS_NODES["vmid"]),
-            "vvdd0": value(vvdd_node(0)), "vnw": value(BIAS_NODES["vnw"]), "fingerprint": print_fingerprint,
-            "values": values, "cpu": cpu}
+            "vvdd": np.array([value(vvdd_node(c)) for c in range(COLUMNS)]), "vnw": value(BIAS_NODES["vnw"]),
+            "fingerprint": print_fingerprint, "values": values}
+
+
+def operating_point(header, netlist, folder, vdd, temp):
+    """The awake operating point at the corner, and at the model's supply and temperature steps.
+
+    Each is a deck of its own, because a second op in one deck took ten times
+    as long as the first, and its warnings broke into the first one's prints.
+    """
+    text, cpu = run_ngspice(op_deck(header, netlist, op_probes()), folder, "op")
+    op = op_state(waveforms.read_op_values(text))
+    op["steps"] = {}
+    for name, commands in step_commands(vdd, temp).items():
+        text, step_cpu = run_ngspice(op_deck(header, netlist, op_probes(), commands), folder, f"op_{name}")
+        op["steps"][name] = op_state(waveforms.read_op_values(text))
+        cpu += step_cpu
+    op["cpu"] = cpu
+    return op
+
+
+def model_point(state):
+    return {"v1": state["vm1"].tolist(), "v2": state["v2"].tolist(), "v3": state["stage3"].tolist(),
+            "vvdd": state["vvdd"].tolist(), "vmid": state["vmid"]}
+
+
+def model_parameters(corner, seed, vdd, temp, op, cell, typical):
+    """The model's parameter document, from this run's block simulations and the typical read."""
+    supply_step, temp_step = model_steps(vdd, temp)
+    return {"corner": corner, "seed": int(seed), "vdd": vdd, "temp": temp,
+            "gain": cell["gain"], "noise_v": cell["noise"],
+            "supply_step_v": supply_step, "temp_step_c": temp_step,
+            "operating_point": model_point(op), "supply_operating_point": model_point(op["steps"]["supply"]),
+            "temp_operating_point": model_point(op["steps"]["temp"]), "typical": typical}
 
 
 def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw):
@@ -423,6 +476,36 @@ def block_currents(waves, headers, bleeds, blocks, start, stop):
     return {"reference": reference, "bias": bias, "follower": follower, "array": array, "latch": latch}
 
 
+def model_figures(folder, document, flipped, key):
+    """The model's predictions beside the transistors' read, in percent and points."""
+    path = folder / MODEL_FILE
+    path.write_text(json.dumps(document) + "\n")
+    params = model.load(path)
+    print(f"macro: model parameters in {path.name}", flush=True)
+
+    transistor = flipped / measure.KEY_BITS
+    predicted = model.die_flip_fraction(params)
+    supply_step, temp_step = model_steps(params.vdd, params.temp)
+    result = model.population(params)
+    return {
+        "flip_pct": 100 * transistor,
+        "model_flip_pct": 100 * predicted,
+        "model_agreement_pp": 100 * abs(predicted - transistor),
+        "model_minus_transistor_pp": 100 * (predicted - transistor),
+        "model_key_against_read_bits": float(np.count_nonzero(model.die_key(params) != np.asarray(key))),
+        "model_native_ber_pct": 100 * model.die_native_error(params),
+        "model_ber_10c_pct": 100 * model.step_flip_fraction(params, temp_step=temp_step),
+        "model_ber_100mv_pct": 100 * model.step_flip_fraction(params, supply_step=supply_step),
+        "follower_supply_mv_per_v": 1e3 * float(np.mean(params.supply_slope)),
+        "follower_temp_mv_per_c": 1e3 * float(np.mean(params.temp_slope)),
+        "population_flip_pct": 100 * result.flip_fraction,
+        "population_agreement_pp": 100 * abs(result.flip_fraction - transistor),
+        "population_native_ber_pct": 100 * result.native_error,
+        "population_ones_fraction": result.ones_fraction,
+        "inter_die_hd_pct": 100 * result.inter_die_distance,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wake the akaveil macro in one transient and measure its read.")
     parser.add_argument("--enroll", action="store_true", default=bool(os.environ.get("AKAVEIL_ENROLL")),
@@ -435,6 +518,7 @@ def main(argv=None):
         seed = os.environ["SIGNOFF_SEED"]
         corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"macro: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
@@ -456,8 +540,8 @@ def main(argv=None):
     try:
         netlist_text = Path(netlist).read_text()
         use_netlist(netlist_text)
-        op = operating_point(header, netlist, folder)
-        cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd0"], op["vnw"])
+        op = operating_point(header, netlist, folder, vdd, temp)
+        cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd"][0], op["vnw"])
         offsets = measure.stage1_offsets(op["vm1"], op["v2"], cell["gain"])
         marginal = measure.marginal_cells(offsets, cell["noise"])
         waves, headers, bleeds, blocks, tran_cpu = transient(header, netlist, folder, netlist_text)
@@ -508,17 +592,35 @@ def main(argv=None):
         print(f"macro: the transient and the operating point read different dies ({worst:.3f} mV apart)", file=sys.stderr)
         return 1
 
+    # Typical read of this die, for the model
+    margins_mv = 1e3 * model.decision_margin(op["vm1"], op["v2"], op["stage3"], op["vmid"],
+                                             op["vvdd"][np.newaxis, :], cell["gain"])
+    if args.enroll:
+        typical = {"margins_mv": margins_mv.reshape(-1).tolist(), "noise_mv": 1e3 * cell["noise"]}
+        flipped = 0
+    else:
+        typical = {"margins_mv": enrolled.margins_mv, "noise_mv": enrolled.noise_mv}
+        flipped = measure.flipped_bits(measure.key_from_hex(figures.key_hex), measure.key_from_hex(enrolled.key))
+    print(f"flipped_bits = {flipped}")
+
+    try:
+        predictions = model_figures(folder, model_parameters(corner, seed, vdd, temp, op, cell, typical), flipped,
+                                    measure.key_from_hex(figures.key_hex))
+    except model.ModelError as error:
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    for name, value in predictions.items():
+        print(f"{name} = {value:.4f}")
+    print("macro: the model's noise is the cell's .noise estimate, so its bit errors are estimates too")
+
     if args.enroll:
         folder = ENROL_FOLDER / corner
         folder.mkdir(parents=True, exist_ok=True)
-        entry = {"key": figures.key_hex, "fingerprint_mv": op["fingerprint"], "corner": corner}
+        entry = {"key": figures.key_hex, "fingerprint_mv": op["fingerprint"], "corner": corner} | typical
         enrolment.write(folder / f"seed{seed}.json", {seed: entry}, GENERATED_BY)
         print(f"macro: enrolled seed {seed}")
-        print("flipped_bits = 0")
         return 0
 
-    flipped = measure.flipped_bits(measure.key_from_hex(figures.key_hex), measure.key_from_hex(enrolled.key))
-    print(f"flipped_bits = {flipped}")
     if corner == enrolled.corner:
         worst_enrolled, same_die = measure.compare(op["fingerprint"], enrolled.fingerprint_mv, ENROLLED_TOLERANCE_MV)
         print(f"fingerprint_enrolled_mv = {worst_enrolled:.4f}")
@@ -526,7 +628,6 @@ def main(argv=None):
             print("macro: the die differs from the enrolled one; run make enroll", file=sys.stderr)
             return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

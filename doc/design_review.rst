@@ -52,9 +52,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R7
      - A model that decides from (VM1 - V2)/(1 + A2) disagrees with the circuit for about 2% of cells.
      - moderate
-     - The model refers each decision through all three stage voltages and VMID of the same operating point.
-     - the model is not built yet
-     - open
+     - The model refers each decision through all three stage voltages and VMID of the same operating point, so its sign is always the operating point's own.
+     - ``tests/test_model.py`` (the case above must give 0), model_key_against_read_bits printed by every macro run
+     - covered
    * - R8
      - Decks that instantiate other devices first draw another die.
      - moderate
@@ -64,8 +64,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R9
      - The macro transient may not fit the CPU budget of CI.
      - serious
-     - The transient uses the KLU solver. The CPU time of each macro run and of its one-cell deck is printed.
-     - tran_cpu_s of every macro run
+     - The transient uses the KLU solver. The CPU time of each macro run, of its three operating points and of its one-cell deck is printed. The transient takes about 19 CPU minutes on the extracted column, over the 15-minute budget, and the closing note of each change records the wall time of a whole CI run.
+     - tran_cpu_s, op_cpu_s and cell_cpu_s of every macro run
      - covered
    * - R10
      - Latch and array currents exceed their shares of the budget.
@@ -88,9 +88,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - S3
      - The model reads each stage voltage from the operating point of the simulated die, so model_agreement passes by construction and says nothing of other dies.
      - moderate
-     - The many-die cells are to be drawn from the joint typical-and-corner distribution of trip differences measured on the simulated dies, and that path is held to the same 2-point limit.
-     - the model is not built yet
-     - open
+     - Each cell of 10,000 model dies draws its typical and corner margins as one pair from the pairs measured on the simulated die, so its drift between corners goes with it, and that path is held to the same 2-point limit.
+     - population_agreement row of ``signoff/akaveil.toml`` at every corner, ``tests/test_model.py``
+     - covered
    * - C1
      - At ss, 0 C a unit inverter carries 4 to 16 pA, so the stage-1 nodes settle with a time constant near 10 us and the read returns the start-up state.
      - serious

@@ -11,19 +11,21 @@ from akaveil.enrolment import EnrolmentError, Entry
 GENERATOR = "make enroll (benches/macro.py --enroll)"
 FINGERPRINT = {"vm1_r0_c0": 210.1234, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.875, "vvdd_c0": 451.25, "vnw": 331.0625}
 CASES = Path(__file__).resolve().parent / "cases"
+MARGINS = [0.25 * (index % 9 - 4) for index in range(256)]
+TYPICAL = {"margins_mv": MARGINS, "noise_mv": 0.28}
 
 
 def entries():
     return {
-        2: Entry(key="f" * 60 + "0a1b", fingerprint_mv=dict(FINGERPRINT, vvdd_c0=449.5), corner="tt"),
-        1: Entry(key="0123456789abcdef" * 4, fingerprint_mv=dict(FINGERPRINT), corner="tt"),
+        2: Entry(key="f" * 60 + "0a1b", fingerprint_mv=dict(FINGERPRINT, vvdd_c0=449.5), corner="tt", **TYPICAL),
+        1: Entry(key="0123456789abcdef" * 4, fingerprint_mv=dict(FINGERPRINT), corner="tt", **TYPICAL),
     }
 
 
 def document(key="0123456789abcdef" * 4, fingerprint=None):
     return {
         "generated_by": GENERATOR,
-        "seeds": {"1": {"corner": "tt", "fingerprint_mv": fingerprint or dict(FINGERPRINT), "key": key}},
+        "seeds": {"1": {"corner": "tt", "fingerprint_mv": fingerprint or dict(FINGERPRINT), "key": key, **TYPICAL}},
     }
 
 
@@ -96,8 +98,28 @@ def test_fingerprint_without_vnw_raises(tmp_path):
     path.write_text(json.dumps(document(fingerprint=partial)))
     with pytest.raises(EnrolmentError, match="has no vnw; run make enroll"):
         enrolment.load(path)
-    with pytest.raises(EnrolmentError, match="seed 1 has no vnw"):
+    with pytest.raises(EnrolmentError, match="seed 1 has no margins_mv, noise_mv; run make enroll"):
         enrolment.load(CASES / "enrolled_keys_without_vnw.json")
+
+
+def test_typical_margins_checked(tmp_path):
+    print("typical margins missing, short, or not numbers, and noise not positive")
+    path = tmp_path / "enrolment.json"
+    for field, value, message in (("margins_mv", MARGINS[:255], "must be 256 numbers"),
+                                  ("margins_mv", MARGINS[:255] + ["0.1"], "must be 256 numbers"),
+                                  ("margins_mv", MARGINS[:255] + [float("nan")], "must be 256 numbers"),
+                                  ("noise_mv", 0.0, "noise_mv of seed 1 is not a positive number"),
+                                  ("noise_mv", True, "noise_mv of seed 1 is not a positive number")):
+        case = document()
+        case["seeds"]["1"][field] = value
+        path.write_text(json.dumps(case))
+        with pytest.raises(EnrolmentError, match=message):
+            enrolment.load(path)
+    case = document()
+    del case["seeds"]["1"]["noise_mv"]
+    path.write_text(json.dumps(case))
+    with pytest.raises(EnrolmentError, match="seed 1 has no noise_mv; run make enroll"):
+        enrolment.load(path)
 
 
 def test_fingerprint_unknown_value_raises(tmp_path):
@@ -114,7 +136,7 @@ def test_write_refuses_fingerprint_without_vnw(tmp_path):
     partial = dict(FINGERPRINT)
     del partial["vnw"]
     with pytest.raises(EnrolmentError, match="vnw"):
-        enrolment.write(path, {1: Entry(key="0" * 64, fingerprint_mv=partial, corner="tt")}, GENERATOR)
+        enrolment.write(path, {1: Entry(key="0" * 64, fingerprint_mv=partial, corner="tt", **TYPICAL)}, GENERATOR)
     assert not path.exists()
 
 
@@ -130,7 +152,7 @@ def test_generator_must_come_first(tmp_path):
 def test_write_refuses_bad_entry(tmp_path):
     print("write with a 63-digit key leaves no file")
     path = tmp_path / "enrolment.json"
-    bad = {1: Entry(key="0" * 63, fingerprint_mv=dict(FINGERPRINT), corner="tt")}
+    bad = {1: Entry(key="0" * 63, fingerprint_mv=dict(FINGERPRINT), corner="tt", **TYPICAL)}
     with pytest.raises(EnrolmentError, match="64 hex digits"):
         enrolment.write(path, bad, GENERATOR)
     assert not path.exists()

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akaveil import enrolment, macro_bench, measure
+from akaveil import enrolment, macro_bench, measure, model
 from test_measure import known_key, synthetic_read
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -341,14 +341,14 @@ def test_bench_refuses_an_enrolment_without_vnw(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(macro_bench, "ENROLMENT", CASES / "enrolled_keys_without_vnw.json")
     monkeypatch.setattr(macro_bench, "operating_point", lambda *args: pytest.fail("the bench simulated"))
     environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
     assert macro_bench.main([]) == 1
     error = capsys.readouterr().err
     print(f"  {error.strip()}")
-    assert "no vnw" in error and "make enroll" in error
+    assert "seed 1 has no" in error and "make enroll" in error
 
 
 def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
@@ -373,7 +373,11 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
         waves[name] = np.full(read.time.shape, 0.38)
     fingerprint = measure.fingerprint(0.38, 0.38, 0.38, 0.45, 0.33)
     op = {"vm1": vm1, "v2": vm1 - 10 * offsets, "stage3": 0.38 + np.where(values == 1, 0.2, -0.2), "vmid": 0.38,
-          "vvdd0": 0.45, "vnw": 0.33, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
+          "vvdd": np.full(16, 0.45), "vnw": 0.33, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
+
+    # Move the rails by 1 mV in the model's steps and leave the cells
+    op["steps"] = {name: dict(op, vvdd=np.full(16, 0.45 + step)) for name, step in (("supply", 1e-3), ("temp", -1e-3))}
+    margins = model.decision_margin(op["vm1"], op["v2"], op["stage3"], 0.38, 0.45, 9.0)
 
     # Draw 5 uA from VDDA, split among the blocks
     on = np.where((read.time >= 0.3e-6) & (read.time <= 12e-6), 1.0, 0.0)
@@ -384,7 +388,8 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     blocks = {"reference": [("@r", 1)], "bias": [("@g", 1)]}
 
     enrolled = tmp_path / "enrolled.json"
-    enrolment_entry = {"key": measure.key_hex(key), "fingerprint_mv": fingerprint, "corner": "tt"}
+    enrolment_entry = {"key": measure.key_hex(key), "fingerprint_mv": fingerprint, "corner": "tt",
+                       "margins_mv": (1e3 * margins).reshape(256).tolist(), "noise_mv": 0.3}
     enrolment.write(enrolled, {1: enrolment_entry}, "make enroll")
     monkeypatch.setattr(macro_bench, "ENROLMENT", enrolled)
     monkeypatch.setattr(macro_bench, "operating_point", lambda *args: op)
@@ -393,7 +398,7 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(NETLIST)
     environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
@@ -413,4 +418,14 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     assert figures["fingerprint_enrolled_mv"] == "0.0000"
     assert figures["flipped_bits"] == "0"
     assert "macro: the cell noise is an estimate from .noise" in output
+
+    # Check the model's figures beside the transistors'
+    assert figures["flip_pct"] == "0.0000"
+    assert figures["model_flip_pct"] == "0.0000"
+    assert figures["model_agreement_pp"] == "0.0000"
+    assert figures["model_key_against_read_bits"] == "0.0000"
+    assert figures["follower_supply_mv_per_v"] == "10.0000"
+    assert figures["follower_temp_mv_per_c"] == "-0.1000"
+    assert float(figures["inter_die_hd_pct"]) == pytest.approx(2 * 100 * np.mean(key) * (1 - np.mean(key)), abs=1.0)
+    assert (tmp_path / "model_parameters.json").exists()
     assert not any(line.startswith(("Error", "ERROR", "Fatal", "error:")) for line in output.splitlines())
