@@ -66,38 +66,45 @@ echo "vvdd_v = $&v(xmacro.xcol12.vvdd)"
 echo "vvdd_v = $&v(xmacro.xcol13.vvdd)"
 echo "vvdd_v = $&v(xmacro.xcol14.vvdd)"
 echo "vvdd_v = $&v(xmacro.xcol15.vvdd)"
-dc vdda 1.62 1.98 0.36
-let line0 = abs(v(xmacro.xcol0.vvdd)[1] - v(xmacro.xcol0.vvdd)[0]) / 0.36 * 1000
+* seven points over the range, for the datasheet's curve
+dc vdda 1.62 1.98 0.06
+let last = length(v(vdda)) - 1
+let span = v(vdda)[last] - v(vdda)[0]
+let line0 = abs(v(xmacro.xcol0.vvdd)[last] - v(xmacro.xcol0.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line0"
-let line1 = abs(v(xmacro.xcol1.vvdd)[1] - v(xmacro.xcol1.vvdd)[0]) / 0.36 * 1000
+let line1 = abs(v(xmacro.xcol1.vvdd)[last] - v(xmacro.xcol1.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line1"
-let line2 = abs(v(xmacro.xcol2.vvdd)[1] - v(xmacro.xcol2.vvdd)[0]) / 0.36 * 1000
+let line2 = abs(v(xmacro.xcol2.vvdd)[last] - v(xmacro.xcol2.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line2"
-let line3 = abs(v(xmacro.xcol3.vvdd)[1] - v(xmacro.xcol3.vvdd)[0]) / 0.36 * 1000
+let line3 = abs(v(xmacro.xcol3.vvdd)[last] - v(xmacro.xcol3.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line3"
-let line4 = abs(v(xmacro.xcol4.vvdd)[1] - v(xmacro.xcol4.vvdd)[0]) / 0.36 * 1000
+let line4 = abs(v(xmacro.xcol4.vvdd)[last] - v(xmacro.xcol4.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line4"
-let line5 = abs(v(xmacro.xcol5.vvdd)[1] - v(xmacro.xcol5.vvdd)[0]) / 0.36 * 1000
+let line5 = abs(v(xmacro.xcol5.vvdd)[last] - v(xmacro.xcol5.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line5"
-let line6 = abs(v(xmacro.xcol6.vvdd)[1] - v(xmacro.xcol6.vvdd)[0]) / 0.36 * 1000
+let line6 = abs(v(xmacro.xcol6.vvdd)[last] - v(xmacro.xcol6.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line6"
-let line7 = abs(v(xmacro.xcol7.vvdd)[1] - v(xmacro.xcol7.vvdd)[0]) / 0.36 * 1000
+let line7 = abs(v(xmacro.xcol7.vvdd)[last] - v(xmacro.xcol7.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line7"
-let line8 = abs(v(xmacro.xcol8.vvdd)[1] - v(xmacro.xcol8.vvdd)[0]) / 0.36 * 1000
+let line8 = abs(v(xmacro.xcol8.vvdd)[last] - v(xmacro.xcol8.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line8"
-let line9 = abs(v(xmacro.xcol9.vvdd)[1] - v(xmacro.xcol9.vvdd)[0]) / 0.36 * 1000
+let line9 = abs(v(xmacro.xcol9.vvdd)[last] - v(xmacro.xcol9.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line9"
-let line10 = abs(v(xmacro.xcol10.vvdd)[1] - v(xmacro.xcol10.vvdd)[0]) / 0.36 * 1000
+let line10 = abs(v(xmacro.xcol10.vvdd)[last] - v(xmacro.xcol10.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line10"
-let line11 = abs(v(xmacro.xcol11.vvdd)[1] - v(xmacro.xcol11.vvdd)[0]) / 0.36 * 1000
+let line11 = abs(v(xmacro.xcol11.vvdd)[last] - v(xmacro.xcol11.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line11"
-let line12 = abs(v(xmacro.xcol12.vvdd)[1] - v(xmacro.xcol12.vvdd)[0]) / 0.36 * 1000
+let line12 = abs(v(xmacro.xcol12.vvdd)[last] - v(xmacro.xcol12.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line12"
-let line13 = abs(v(xmacro.xcol13.vvdd)[1] - v(xmacro.xcol13.vvdd)[0]) / 0.36 * 1000
+let line13 = abs(v(xmacro.xcol13.vvdd)[last] - v(xmacro.xcol13.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line13"
-let line14 = abs(v(xmacro.xcol14.vvdd)[1] - v(xmacro.xcol14.vvdd)[0]) / 0.36 * 1000
+let line14 = abs(v(xmacro.xcol14.vvdd)[last] - v(xmacro.xcol14.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line14"
-let line15 = abs(v(xmacro.xcol15.vvdd)[1] - v(xmacro.xcol15.vvdd)[0]) / 0.36 * 1000
+let line15 = abs(v(xmacro.xcol15.vvdd)[last] - v(xmacro.xcol15.vvdd)[0]) / span * 1000
 echo "line_mv_per_v = $&line15"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata supply_sweep.txt v(xmacro.xcol0.vvdd) v(xmacro.xcol1.vvdd) v(xmacro.xcol2.vvdd) v(xmacro.xcol3.vvdd) v(xmacro.xcol4.vvdd) v(xmacro.xcol5.vvdd) v(xmacro.xcol6.vvdd) v(xmacro.xcol7.vvdd) v(xmacro.xcol8.vvdd) v(xmacro.xcol9.vvdd) v(xmacro.xcol10.vvdd) v(xmacro.xcol11.vvdd) v(xmacro.xcol12.vvdd) v(xmacro.xcol13.vvdd) v(xmacro.xcol14.vvdd) v(xmacro.xcol15.vvdd)
 .endc
 .end
