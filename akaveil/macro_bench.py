@@ -46,8 +46,8 @@ CELL_PORTS = {"VVDD": "vvdd", "VSS": "0", "VNW": "vnw", "ROW": "0", "READ": "rea
 NOISE_BAND_HZ = (1.0, 1e10)
 BAND_TAIL_FRACTION = 0.01
 GAIN_FLATNESS = 0.01
-CELL_AC_FILE = "cell_ac.txt"
-CELL_NOISE_FILE = "cell_noise.txt"
+AC_SUFFIX = "ac.txt"
+NOISE_SUFFIX = "noise.txt"
 
 # The transient is compared with the operating point on VM1 of the three
 # fingerprint cells and on all 16 VVDD, 10 ns before the capture edge of row 15.
@@ -210,11 +210,16 @@ def op_deck(header, netlist, probes, commands=()):
 
 
 def step_commands(vdd, temp):
-    """Control lines of the model's supply step and temperature step."""
+    """Control lines of the model's supply and temperature steps, for the macro and for one cell.
+
+    The one-cell bench takes its rails from the stepped operating point, so
+    only the temperature step needs a line of its own there.
+    """
     supply_step, temp_step = model_steps(vdd, temp)
     supply = vdd + supply_step
-    return {"supply": [f"alter vdda dc={supply:.6g}", f"alter vddd dc={supply:.6g}"],
-            "temp": [f"option temp={temp + temp_step:.6g}"]}
+    heat = [f"option temp={temp + temp_step:.6g}"]
+    return {"supply": ([f"alter vdda dc={supply:.6g}", f"alter vddd dc={supply:.6g}"], []),
+            "temp": (heat, heat)}
 
 
 def open_cell(netlist_text):
@@ -252,7 +257,7 @@ def open_cell(netlist_text):
 READ_LOAD = "xread read 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45"
 
 
-def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw):
+def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw, name="cell", commands=()):
     low, high = NOISE_BAND_HZ
     lines = ["* akaveil one-cell gain and noise", f'.include "{header}"', f'.include "{netlist}"']
     lines += cell_lines + [load_line]
@@ -267,10 +272,10 @@ def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw):
 
     # Measure gain and noise without KLU, which breaks .noise
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "op", "print v(vm1) v(v2) v(g2) v(v3)",
-              f"ac dec 10 {low:g} {high:g}", "let cell_gain = mag(v(v2))", f"wrdata {CELL_AC_FILE} cell_gain",
+              *commands, "op", "print v(vm1) v(v2) v(g2) v(v3)",
+              f"ac dec 10 {low:g} {high:g}", "let cell_gain = mag(v(v2))", f"wrdata {name}_{AC_SUFFIX} cell_gain",
               f"noise v(v2) vinject dec 20 {low:g} {high:g}", "print onoise_total",
-              "setplot noise1", f"wrdata {CELL_NOISE_FILE} onoise_spectrum", ".endc", ".end"]
+              "setplot noise1", f"wrdata {name}_{NOISE_SUFFIX} onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -373,7 +378,7 @@ def operating_point(header, netlist, folder, vdd, temp):
     text, cpu = run_ngspice(op_deck(header, netlist, op_probes()), folder, "op")
     op = op_state(waveforms.read_op_values(text))
     op["steps"] = {}
-    for name, commands in step_commands(vdd, temp).items():
+    for name, (commands, _) in step_commands(vdd, temp).items():
         text, step_cpu = run_ngspice(op_deck(header, netlist, op_probes(), commands), folder, f"op_{name}")
         op["steps"][name] = op_state(waveforms.read_op_values(text))
         cpu += step_cpu
@@ -381,26 +386,36 @@ def operating_point(header, netlist, folder, vdd, temp):
     return op
 
 
-def model_point(state):
+def model_point(state, cell):
     return {"v1": state["vm1"].tolist(), "v2": state["v2"].tolist(), "v3": state["stage3"].tolist(),
-            "vvdd": state["vvdd"].tolist(), "vmid": state["vmid"]}
+            "vvdd": state["vvdd"].tolist(), "vmid": state["vmid"], "gain": cell["gain"], "noise_v": cell["noise"]}
 
 
-def model_parameters(corner, seed, vdd, temp, op, cell, typical):
+def model_parameters(corner, seed, vdd, temp, op, cell, step_cell, typical):
     """The model's parameter document, from this run's block simulations and the typical read."""
     supply_step, temp_step = model_steps(vdd, temp)
     return {"corner": corner, "seed": int(seed), "vdd": vdd, "temp": temp,
-            "gain": cell["gain"], "noise_v": cell["noise"],
             "supply_step_v": supply_step, "temp_step_c": temp_step,
-            "operating_point": model_point(op), "supply_operating_point": model_point(op["steps"]["supply"]),
-            "temp_operating_point": model_point(op["steps"]["temp"]), "typical": typical}
+            "operating_point": model_point(op, cell),
+            "supply_operating_point": model_point(op["steps"]["supply"], step_cell["supply"]),
+            "temp_operating_point": model_point(op["steps"]["temp"], step_cell["temp"]), "typical": typical}
 
 
-def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw):
-    deck = cell_deck(header, netlist, open_cell(netlist_text), READ_LOAD, vvdd, vnw)
-    text, cpu = run_ngspice(deck, folder, "cell")
-    gain, noise = cell_results(text, folder / CELL_AC_FILE, folder / CELL_NOISE_FILE)
+def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw, name="cell", commands=()):
+    deck = cell_deck(header, netlist, open_cell(netlist_text), READ_LOAD, vvdd, vnw, name, commands)
+    text, cpu = run_ngspice(deck, folder, name)
+    gain, noise = cell_results(text, folder / f"{name}_{AC_SUFFIX}", folder / f"{name}_{NOISE_SUFFIX}")
     return {"gain": gain, "noise": noise, "cpu": cpu}
+
+
+def step_cells(header, netlist, folder, netlist_text, op, vdd, temp):
+    """The one-cell bench on the rails of each of the model's stepped operating points."""
+    cells = {}
+    for name, (_, cell_commands) in step_commands(vdd, temp).items():
+        state = op["steps"][name]
+        cells[name] = cell_bench(header, netlist, folder, netlist_text, state["vvdd"][0], state["vnw"],
+                                 f"cell_{name}", cell_commands)
+    return cells
 
 
 def cell_results(log_text, ac_file, noise_file):
@@ -542,6 +557,7 @@ def main(argv=None):
         use_netlist(netlist_text)
         op = operating_point(header, netlist, folder, vdd, temp)
         cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd"][0], op["vnw"])
+        step_cell = step_cells(header, netlist, folder, netlist_text, op, vdd, temp)
         offsets = measure.stage1_offsets(op["vm1"], op["v2"], cell["gain"])
         marginal = measure.marginal_cells(offsets, cell["noise"])
         waves, headers, bleeds, blocks, tran_cpu = transient(header, netlist, folder, netlist_text)
@@ -585,7 +601,7 @@ def main(argv=None):
 
     print(f"tran_cpu_s = {tran_cpu:.1f}")
     print(f"op_cpu_s = {op['cpu']:.1f}")
-    print(f"cell_cpu_s = {cell['cpu']:.1f}")
+    print(f"cell_cpu_s = {cell['cpu'] + sum(step['cpu'] for step in step_cell.values()):.1f}")
     print(f"macro: wall time {time.time() - started:.0f} s", flush=True)
 
     if not same:
@@ -604,8 +620,8 @@ def main(argv=None):
     print(f"flipped_bits = {flipped}")
 
     try:
-        predictions = model_figures(folder, model_parameters(corner, seed, vdd, temp, op, cell, typical), flipped,
-                                    measure.key_from_hex(figures.key_hex))
+        document = model_parameters(corner, seed, vdd, temp, op, cell, step_cell, typical)
+        predictions = model_figures(folder, document, flipped, measure.key_from_hex(figures.key_hex))
     except model.ModelError as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1

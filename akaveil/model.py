@@ -20,7 +20,6 @@ RAIL_FRACTION = 0.1
 
 POPULATION_DIES = 10_000
 POPULATION_SEED = 20261222
-ZERO_CELSIUS = 273.15
 
 
 class ModelError(Exception):
@@ -62,9 +61,9 @@ def ones_probability(margin, noise):
     return 0.5 * (1.0 + erf(np.asarray(margin, dtype=float) / (noise * math.sqrt(2.0))))
 
 
-def flip_probability(ones_a, ones_b):
-    """Probability that two independent reads differ."""
-    return ones_a * (1.0 - ones_b) + ones_b * (1.0 - ones_a)
+def read_error(ones, golden):
+    """Probability that one read differs from the golden bit, the noise-free decision."""
+    return np.where(golden, 1.0 - ones, ones)
 
 
 def native_error(ones):
@@ -86,9 +85,11 @@ def shifted_margins(params, supply_step, temp_step):
 
 
 def noise_at(params, temp_step):
-    """Input-referred noise after a temperature step, scaled as thermal noise."""
-    kelvin = params.temp + ZERO_CELSIUS
-    return params.noise * math.sqrt((kelvin + temp_step) / kelvin)
+    """Input-referred noise after a temperature step, linear between the two one-cell benches."""
+    noise = params.noise + (params.temp_noise - params.noise) * temp_step / params.temp_step
+    if noise <= 0:
+        raise ModelError(f"the noise extrapolates to {noise:.3g} V at a step of {temp_step:g} C")
+    return noise
 
 
 # Parameters
@@ -99,8 +100,10 @@ class Parameters:
     seed: int
     vdd: float
     temp: float
+    temp_step: float
     gain: float
     noise: float
+    temp_noise: float
     vmid: float
     margins: np.ndarray
     supply_slope: np.ndarray
@@ -142,11 +145,14 @@ def _operating_point(document, name, where):
     inner = f"{where}: {name}"
     return {"v1": _array(point, "v1", (ROWS, COLUMNS), inner), "v2": _array(point, "v2", (ROWS, COLUMNS), inner),
             "v3": _array(point, "v3", (ROWS, COLUMNS), inner), "vvdd": _array(point, "vvdd", (COLUMNS,), inner),
-            "vmid": _number(point, "vmid", inner)}
+            "vmid": _number(point, "vmid", inner), "gain": _number(point, "gain", inner, positive=True),
+            "noise": _number(point, "noise_v", inner, positive=True)}
 
 
-def _margins(point, gain):
-    return decision_margin(point["v1"], point["v2"], point["v3"], point["vmid"], point["vvdd"][np.newaxis, :], gain)
+def _margins(point):
+    """Each cell's margin at one operating point, with the stage gain of the one-cell bench there."""
+    return decision_margin(point["v1"], point["v2"], point["v3"], point["vmid"], point["vvdd"][np.newaxis, :],
+                           point["gain"])
 
 
 def parameters(document, where="parameters"):
@@ -159,8 +165,6 @@ def parameters(document, where="parameters"):
     seed = document.get("seed")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise ModelError(f"{where}: seed is missing or not a positive integer: {seed!r}")
-    gain = _number(document, "gain", where, positive=True)
-    noise = _number(document, "noise_v", where, positive=True)
     vdd = _number(document, "vdd", where, positive=True)
     temp = _number(document, "temp", where)
     supply_step = _number(document, "supply_step_v", where)
@@ -172,13 +176,13 @@ def parameters(document, where="parameters"):
     base = _operating_point(document, "operating_point", where)
     supply = _operating_point(document, "supply_operating_point", where)
     heated = _operating_point(document, "temp_operating_point", where)
-    margins = _margins(base, gain)
+    margins = _margins(base)
     supply_rail = supply["vvdd"] - base["vvdd"]
     temp_rail = heated["vvdd"] - base["vvdd"]
     if np.any(supply_rail == 0):
         raise ModelError(f"{where}: a column's VVDD does not move with the supply step")
-    rail_sensitivity = (_margins(supply, gain) - margins) / supply_rail[np.newaxis, :]
-    temp_sensitivity = (_margins(heated, gain) - margins - rail_sensitivity * temp_rail[np.newaxis, :]) / temp_step
+    rail_sensitivity = (_margins(supply) - margins) / supply_rail[np.newaxis, :]
+    temp_sensitivity = (_margins(heated) - margins - rail_sensitivity * temp_rail[np.newaxis, :]) / temp_step
 
     # Typical read of the same die
     typical = document.get("typical")
@@ -187,7 +191,8 @@ def parameters(document, where="parameters"):
     typical_margins = _array(typical, "margins_mv", (CELLS,), f"{where}: typical").reshape(ROWS, COLUMNS) * 1e-3
     typical_noise = _number(typical, "noise_mv", f"{where}: typical", positive=True) * 1e-3
 
-    return Parameters(corner=corner, seed=seed, vdd=vdd, temp=temp, gain=gain, noise=noise, vmid=base["vmid"],
+    return Parameters(corner=corner, seed=seed, vdd=vdd, temp=temp, temp_step=temp_step, gain=base["gain"],
+                      noise=base["noise"], temp_noise=heated["noise"], vmid=base["vmid"],
                       margins=margins, supply_slope=supply_rail / supply_step, temp_slope=temp_rail / temp_step,
                       rail_sensitivity=rail_sensitivity, temp_sensitivity=temp_sensitivity,
                       typical_margins=typical_margins, typical_noise=typical_noise)
@@ -209,16 +214,19 @@ def load(path):
 # Predictions on the simulated die
 
 def die_flip_fraction(params, supply_step=0.0, temp_step=0.0):
-    """Expected fraction of bits that differ from the typical read."""
+    """Expected fraction of bits that differ from the typical read's golden key.
+
+    The golden key is the noise-free decision at the typical corner, as an
+    enrolment that votes over many reads would store it.
+    """
     ones = ones_probability(shifted_margins(params, supply_step, temp_step), noise_at(params, temp_step))
-    typical = ones_probability(params.typical_margins, params.typical_noise)
-    return float(np.mean(flip_probability(ones, typical)))
+    return float(np.mean(read_error(ones, params.typical_margins > 0)))
 
 
 def step_flip_fraction(params, supply_step=0.0, temp_step=0.0):
-    """Expected fraction of bits that differ between reads at this corner and after a step."""
+    """Expected fraction of bits that differ from this corner's golden key after a step."""
     ones = ones_probability(shifted_margins(params, supply_step, temp_step), noise_at(params, temp_step))
-    return float(np.mean(flip_probability(ones, ones_probability(params.margins, params.noise))))
+    return float(np.mean(read_error(ones, params.margins > 0)))
 
 
 def die_native_error(params):
@@ -247,22 +255,23 @@ def population(params, dies=POPULATION_DIES, seed=POPULATION_SEED):
 
     Each cell of a new die draws its typical and corner margins as one pair from
     the pairs measured on the simulated die, so that a cell's drift between the
-    corners goes with it. Each read adds its own noise.
+    corners goes with it. The die's golden key is the sign of its typical
+    margins, and the read at the corner adds its own noise.
     """
     generator = np.random.default_rng(seed)
     typical = params.typical_margins.reshape(CELLS)
     corner = params.margins.reshape(CELLS)
     picks = generator.integers(0, CELLS, size=(dies, CELLS))
-    typical_reads = generator.standard_normal((dies, CELLS)) * params.typical_noise + typical[picks] > 0
+    golden = typical[picks] > 0
     corner_reads = generator.standard_normal((dies, CELLS)) * params.noise + corner[picks] > 0
-    flip = float(np.mean(typical_reads != corner_reads))
+    flip = float(np.mean(golden != corner_reads))
     native = float(np.mean(native_error(ones_probability(corner[picks], params.noise))))
 
-    # Average the Hamming distance over every pair of dies, bit by bit
-    ones = np.count_nonzero(typical_reads, axis=0).astype(float)
+    # Average the Hamming distance of the golden keys over every pair of dies, bit by bit
+    ones = np.count_nonzero(golden, axis=0).astype(float)
     pairs = dies * (dies - 1) / 2
     distance = float(np.mean(ones * (dies - ones) / pairs))
-    return Population(flip_fraction=flip, native_error=native, ones_fraction=float(np.mean(typical_reads)),
+    return Population(flip_fraction=flip, native_error=native, ones_fraction=float(np.mean(golden)),
                       inter_die_distance=distance, dies=dies)
 
 

@@ -14,20 +14,24 @@ VMID = 0.3
 VVDD = 0.6
 
 
-def point(margins_mv, vvdd=VVDD, vmid=VMID):
+def point(margins_mv, noise_mv, vvdd=VVDD, vmid=VMID, gain=GAIN):
     """An operating point whose cells sit in their linear range with the given margins."""
     margins = np.asarray(margins_mv, dtype=float).reshape(16, 16) * 1e-3
     return {"v1": np.full((16, 16), vmid).tolist(), "v2": np.full((16, 16), vmid).tolist(),
-            "v3": (vmid + margins * GAIN**2).tolist(), "vvdd": np.full(16, vvdd).tolist(), "vmid": vmid}
+            "v3": (vmid + margins * gain**2).tolist(), "vvdd": np.full(16, vvdd).tolist(), "vmid": vmid,
+            "gain": gain, "noise_v": noise_mv * 1e-3}
 
 
-def document(margins_mv, supply_mv=None, heated_mv=None, typical_mv=None, noise_mv=0.01):
+def document(margins_mv, supply_mv=None, heated_mv=None, typical_mv=None, noise_mv=0.01, heated_noise_mv=None,
+             heated_gain=GAIN):
     margins_mv = np.asarray(margins_mv, dtype=float)
-    return {"corner": "tt", "seed": 1, "vdd": 1.8, "temp": 27.0, "gain": GAIN, "noise_v": noise_mv * 1e-3,
-            "supply_step_v": 0.1, "temp_step_c": 10.0,
-            "operating_point": point(margins_mv),
-            "supply_operating_point": point(margins_mv if supply_mv is None else supply_mv, vvdd=VVDD + 0.001),
-            "temp_operating_point": point(margins_mv if heated_mv is None else heated_mv, vvdd=VVDD - 0.002),
+    heated_noise_mv = noise_mv if heated_noise_mv is None else heated_noise_mv
+    return {"corner": "tt", "seed": 1, "vdd": 1.8, "temp": 27.0, "supply_step_v": 0.1, "temp_step_c": 10.0,
+            "operating_point": point(margins_mv, noise_mv),
+            "supply_operating_point": point(margins_mv if supply_mv is None else supply_mv, noise_mv,
+                                            vvdd=VVDD + 0.001),
+            "temp_operating_point": point(margins_mv if heated_mv is None else heated_mv, heated_noise_mv,
+                                          vvdd=VVDD - 0.002, gain=heated_gain),
             "typical": {"margins_mv": (margins_mv if typical_mv is None else np.asarray(typical_mv)).tolist(),
                         "noise_mv": noise_mv}}
 
@@ -77,12 +81,11 @@ def test_saturated_cell_takes_the_larger_bound_in_both_orders():
 
 
 def test_noise_spreads_the_decision():
-    print("margin of one sigma reads 1 with 84 percent, two independent reads")
+    print("margin of one sigma reads 1 with 84 percent, and errs against its golden bit")
     assert model.ones_probability(0.0, 1e-3) == pytest.approx(0.5)
     assert model.ones_probability(1e-3, 1e-3) == pytest.approx(0.841345, abs=1e-6)
     assert model.ones_probability(-1e-3, 1e-3) == pytest.approx(0.158655, abs=1e-6)
-    assert model.flip_probability(1.0, 0.0) == 1.0
-    assert model.flip_probability(0.5, 0.9) == pytest.approx(0.5)
+    assert model.read_error(np.array([0.9, 0.9, 0.2]), np.array([True, False, False])) == pytest.approx([0.1, 0.9, 0.2])
     assert model.native_error(np.array([0.9, 0.2])) == pytest.approx([0.1, 0.2])
 
 
@@ -136,8 +139,19 @@ def test_population_flips_and_distance():
 
 
 def test_noise_follows_temperature():
-    params = model.parameters(document(quarters(5, 13, -5, -5), noise_mv=0.3))
-    assert model.noise_at(params, 10.0) == pytest.approx(0.3e-3 * np.sqrt(310.15 / 300.15))
+    print("noise of 0.30 mV at 27 C and 0.33 mV at 37 C, linear between and beyond")
+    params = model.parameters(document(quarters(5, 13, -5, -5), noise_mv=0.3, heated_noise_mv=0.33))
+    assert model.noise_at(params, 10.0) == pytest.approx(0.33e-3)
+    assert model.noise_at(params, -20.0) == pytest.approx(0.24e-3)
+    with pytest.raises(ModelError, match="noise extrapolates"):
+        model.noise_at(params, -100.0)
+
+
+def test_each_step_uses_its_own_gain():
+    print("a colder cell with more gain and the same input-referred margin has not moved")
+    margins = quarters(0.5, 1.0, -0.5, -1.0)
+    params = model.parameters(document(margins, heated_mv=margins, heated_gain=5.0))
+    assert model.shifted_margins(params, 0.0, 10.0).reshape(256) * 1e3 == pytest.approx(margins)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -149,15 +163,15 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_garbled_parameter_file_fails(tmp_path):
     print("garbled parameter files")
     path = tmp_path / "model_parameters.json"
-    path.write_text('{"corner": "tt", "gain": 4.0,')
+    path.write_text('{"corner": "tt", "seed": 1,')
     with pytest.raises(ModelError, match="not valid JSON"):
         model.load(path)
 
     good = document(quarters(5, 13, -5, -5))
     cases = [
-        (("gain",), None, "gain is missing or not a number"),
-        (("gain",), "4", "gain is missing or not a number"),
-        (("noise_v",), -1e-4, "noise_v must be positive"),
+        (("operating_point", "gain"), None, "gain is missing or not a number"),
+        (("temp_operating_point", "gain"), "4", "gain is missing or not a number"),
+        (("operating_point", "noise_v"), -1e-4, "noise_v must be positive"),
         (("seed",), "1", "seed is missing or not a positive integer"),
         (("temp_step_c",), 0.0, "must not be zero"),
         (("operating_point", "v3"), [[0.3] * 16] * 15, r"v3 has shape \(15, 16\)"),
