@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/akaveil.toml
 PYTHON ?= python3
 
-.PHONY: typ corners enroll build layout picture crossings check test signoff clean
+.PHONY: typ corners enroll ber datasheet build layout picture crossings check test signoff clean
 
 # Wake the macro at tt for both dies and print each key
 typ:
@@ -15,10 +15,22 @@ typ:
 
 # Bits that flip against the enrolled typical read, at each corner
 corners:
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt,ss_cold,ff_hot --samples 2 --out build/corners
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt,ss_cold,ff_hot --samples 2 -j $(SIGNOFF_JOBS) --out build/corners
 	@for log in build/corners/spec/macro/*/command.log; do \
-	    echo "$$log:"; grep -E "^(macro: corner|key|flipped_bits|valid_bits) " $$log; \
+	    echo "$$log:"; grep -E "^(macro: corner|key|flipped_bits|valid_bits|model_flip_pct|model_agreement_pp) " $$log; \
 	done
+
+# Sweep the model over temperature and supply from the typical runs of make corners
+MODEL_PARAMETERS := $(foreach seed,1 2,build/corners/spec/macro/tt_sample_$(seed)/model_parameters.json)
+ber:
+	@for file in $(MODEL_PARAMETERS); do test -f $$file || { echo "ber: $$file is missing; run make corners first"; exit 1; }; done
+	$(PYTHON) -m akaveil.ber_sweep $(MODEL_PARAMETERS) --json build/model/ber_sweep.json --report doc/results/ber_sweep.md
+
+# Draw the datasheet's plots from the supply bench, make corners and make ber
+datasheet: ber
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out build/datasheet/supply
+	$(PYTHON) -m akaveil.datasheet_plots --supply build/datasheet/supply --corners build/corners \
+	    --ber build/model/ber_sweep.json --out doc/plots
 
 # Write the enrolled keys of seeds 1 and 2 from the typical read
 enroll:
