@@ -54,7 +54,7 @@ The follower is a stack of six natives of 1.26 um by 0.9 um (6.8 um2), which hol
 Read timing
 -----------
 
-The sequencer's wake wait, precharge and evaluation are parameters (WAKE_CYCLES, PRE_CYCLES, EVAL_CYCLES), now 41, 3 and 4 cycles of the 10 MHz clock. The first strobe comes 4.9 us after EN, the last moment that still meets the specification's 5 us, and a whole read takes 18.7 us. At ss_cold a cell's stage-2 output reaches its final value long after its stage-1 node, because stage 2 drives the gates of stage 3 with a few hundred pA. With the first timing (a 3 us wait and two cycles of evaluation) the cells that read against their operating point sat mostly in rows 0 to 4, where stage 2 of a cell with a 13 mV offset was still at 430 mV on its way to 630 mV.
+The sequencer's wake wait, precharge and evaluation are parameters (WAKE_CYCLES, PRE_CYCLES, EVAL_CYCLES), now 37, 3 and 8 cycles of the 10 MHz clock. The first strobe comes 4.9 us after EN, the last moment that still meets the specification's 5 us, and a whole read takes 24.7 us. The wait was 41 cycles with 4 cycles of evaluation before the drawn column's read line made the evaluation longer (see the note on the read at ss_cold). At ss_cold a cell's stage-2 output reaches its final value long after its stage-1 node, because stage 2 drives the gates of stage 3 with a few hundred pA. With the first timing (a 3 us wait and two cycles of evaluation) the cells that read against their operating point sat mostly in rows 0 to 4, where stage 2 of a cell with a 13 mV offset was still at 430 mV on its way to 630 mV.
 
 Runs
 ----

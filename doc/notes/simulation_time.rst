@@ -9,3 +9,9 @@ The read now lasts 24.7 us (a wake wait of 37 cycles and rows of 13), and every 
 
 These figures come from the extracted macro runs of 2026-12-22 (``make enroll`` at tt and one ``signoff sim`` at ss_cold and ff_hot, both fixed-seed dies).
 
+
+The key model added two operating points of the awake macro (one supply step and one temperature step) and two one-cell decks to every macro run. Each operating point runs as a deck of its own, because a second ``op`` in one deck took ten times as long as the first, and its warnings broke into the first one's printed values. The three operating points take 87 to 111 s of CPU together, and a macro run now takes about 20.5 CPU minutes. One operating point of the macro also took ten times as long when ngspice ran without the start-up file that ``signoff`` gives it (``set ngbehavior=hsa``), so a bench that calls ngspice outside ``signoff`` must give it the same file.
+
+The other benches are short. At each corner and die the supply bench takes about 2 CPU minutes for its seven DC points and the wake bench about 75 s, the reference and one-cell benches under 5 s each (measured at tt), and the sequencer's testbenches 0.3 s for all eight runs. The stock flow on the sequencer takes 250 to 270 s of CPU on two cores.
+
+These figures come from the extracted macro runs of ``make corners`` on 2026-12-22 (the second run, with the model's final benches), the short benches in ``signoff sim`` runs of the same day, and the flow bench in a ``signoff sim`` run.

@@ -1,0 +1,148 @@
+# akaveil key macro
+
+akaveil gives a battery-powered microcontroller on SKY130 a 256-bit key that comes from the native mismatch of its cells. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain. The 256 cells form 16 columns of 16. Each column runs from its own virtual supply VVDD, made by a native NMOS source follower (nfet_03v3_nvt) whose gate bias VBIAS is shared by all columns. The bias tree builds VBIAS from a diode-connected nfet_01v8 stacked on a native replica, so VVDD is one NMOS Vgs at the bias density. It tracks the threshold of the cells and moves by about 11 mV for each volt of supply, with no regulator. The cells' PMOS sit in an n-well VNW held a trip point below VVDD, and this forward bias lets the cells settle in a few microseconds at the slow, cold corner.
+
+A read is precharged, then evaluated and latched row by row. Each column has a read line READ that is precharged to VPRE, the trip point of a bank of the cells' own inverters. The selected cell's stage-3 output then pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMID, a second trip point on the same replica rail. The macro has no stabilization and no trim, so marginal cells are left to their noise.
+
+```
+VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
+      │  (beta multiplier,                ├─ VMID, VPRE (replica trip points)  │
+      │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
+      │                                   └─ VBLEED                            │
+      │                                                                        v
+      └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
+                                                                        │ ROW[r]
+                                                                        v
+                    VPRE ─(PRE)─ READ[c] ─> StrongARM latch <─ VMID ─> BIT[c]
+VDDD ─ drivers (sky130_fd_sc_hd): EN_B, ROW[15:0], PRE, STROBE
+sequencer (SystemVerilog, 10 MHz clock): start, en, wait, 16 row reads, key[255:0], en off
+```
+
+## Ports
+
+### Analog macro (akaveil_macro)
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog supply, 1.62 to 1.98 V |
+| VDDD | supply | Supply of the line drivers, the same rail as VDDA in the application |
+| VSS | supply | Ground |
+| EN | input | High to wake the analog blocks, low for full power-down |
+| ROW0 to ROW15 | input | Row select, one row at a time |
+| PRE | input | High to precharge every READ line to VPRE |
+| STROBE | input | High to decide, low to reset the latches |
+| BIT0 to BIT15 | output | Column bits at full VDDA swing, low while EN is low |
+
+### Sequencer (akaveil_sequencer)
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | Asynchronous reset, active low |
+| start | input | Starts a read when the sequencer is idle |
+| column_bits[15:0] | input | BIT0 to BIT15 of the macro |
+| en | output | To EN |
+| row[15:0] | output | To ROW0 to ROW15 |
+| pre | output | To PRE |
+| strobe | output | To STROBE |
+| key[255:0] | output | The key, bit 16r + c from row r, column c, held after done |
+| done | output | High for one cycle after the read, then the key holds |
+
+| Parameter | Default | Description |
+|---|---|---|
+| WAKE_CYCLES | 37 | Wait after en rises, before row 0 |
+| PRE_CYCLES | 3 | Precharge of each row with every row off |
+| EVAL_CYCLES | 8 | Evaluation of each row, from PRE falling to STROBE rising |
+
+## Operation
+
+A read starts when start is sampled high in idle. The sequencer raises en and PRE, waits WAKE_CYCLES, then reads the 16 rows and powers the analog down.
+
+| Step | Cycles | What happens |
+|---|---|---|
+| start | 1 | EN rises. EN_B falls, the headers turn on, and the reference and bias tree start. PRE rises and holds every READ at VPRE. |
+| wait | WAKE_CYCLES | The bias nodes, VNW, every VVDD and the cells settle. |
+| row r, precharge | PRE_CYCLES | PRE is high with every row off, so READ returns to VPRE. |
+| row r, evaluation | EVAL_CYCLES | PRE falls and ROW[r] rises. READ moves from VPRE toward the selected cell's stage-3 output. |
+| row r, strobe | 1 | STROBE rises and the latches decide. |
+| row r, capture | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
+| done | 1 | EN falls, done rises and the key holds. |
+
+With the default parameters the first strobe comes 4.9 us after EN, and a whole read takes 24.7 us. Because READ starts at the midpoint, a cell that drives it weakly errs toward the midpoint and never toward the previous row's bit. Between reads the macro draws only leakage.
+
+You must enrol each die at 27 C and the typical supply, and store the key with helper data of your own. The macro has no error correction.
+
+## Characteristics
+
+Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `make corners` on 2026-12-22, the short benches from `signoff sim` runs of the same day, and the column-alone line sensitivity from the CI run of the revision that drew the column (the layout is unchanged since). Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout or the model.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.599 to 0.619 | 0.647 to 0.670 | 0.511 to 0.528 | extracted, supply bench |
+| Line sensitivity (mV/V) | at most 20 | 10.5 to 12.4 | 10.1 to 12.1 | 10.9 to 12.5 | extracted, supply bench |
+| Line sensitivity, column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | extracted, column_supply bench |
+| Enable to first valid row (us) | at most 5 | 4.9, 8.8 | 10.1, 25.7 | 4.9, 4.9 | extracted, macro bench |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 19, 26 | 1, 7 | extracted, macro bench |
+| Valid bits | 256 | 250, 249 | 62, 64 | 252, 254 | extracted, macro bench |
+| Fraction of ones | 0.40 to 0.60 | 0.457, 0.488 | | | extracted, macro bench |
+| Active analog current (uA) | at most 20 | 8.7, 9.9 | 5.5, 6.4 | 20.4, 22.4 | extracted, macro bench |
+| Powered-down analog current (nA) | at most 100 | 3.0, 3.0 | 3.0, 3.0 | 4.5, 4.1 | extracted, macro bench |
+| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | extracted, reference bench |
+| Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | extracted, reference bench |
+| One cell settled within 1 mV (us) | 2.5 (budget) | 0.62 to 0.81 | 1.19 to 1.40 | 0.56 to 0.60 | extracted, cell_settling bench |
+| Largest forward bias of the cell PMOS (mV) | 400 (design) | 298, 302 | 368, 375 | 187, 185 | extracted, macro bench |
+| Model flip fraction (%) | | 0.19, 0.48 | 0.48, 0.47 | 1.30, 1.45 | model |
+| Model against the transistors (points) | at most 2 | 0.19, 0.48 | 6.94, 9.69 | 0.91, 1.28 | model |
+| 10,000 model dies against the transistors (points) | at most 2 | 0.19, 0.48 | 6.95, 9.69 | 0.91, 1.28 | model |
+
+The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. The ss_cold read misses its rows because weak cells cannot pull the drawn READ line past VMID within the evaluation, and 24 and 33 bits are read against their own operating point there. The model sees the cells' decisions and not the read, so it misses that corner too.
+
+## Model predictions
+
+The model takes its parameters from the macro bench's own operating points and one-cell benches (see the design note on the key model). The noise is an estimate from `.noise`, so every bit error below is an estimate too. The comparison points are the rates that the paper on the self-regulated, reconfigurable subthreshold inverter PUF measured in 65 nm before any stabilization (abstract and Sections IV.B to IV.D).
+
+| Figure | Seed 1 | Seed 2 | Paper |
+|---|---|---|---|
+| Native bit error at tt (%) | 0.19 | 0.48 | 0.30 |
+| Growth per 10 C, 0 to 70 C (%) | 0.048 | 0.027 | 0.12 |
+| Growth per 0.1 V, 1.62 to 1.98 V (%) | 0.0001 | 0.0001 | 0.057 |
+| Worst bit error over the sweep (%) | 0.51 | 0.65 | |
+| Inter-die Hamming distance, 10,000 dies (%) | 49.97 | 49.70 | 49.98 |
+| Fraction of ones, 10,000 dies | 0.488 | 0.539 | |
+| Follower supply slope at tt (mV/V) | 10.9 | 10.8 | |
+| Follower temperature slope at tt (mV/C) | -1.06 | -1.05 | |
+
+These figures come from `make ber` on the tt runs of `make corners` (recorded in `doc/results/ber_sweep.md`) and from the macro bench's own output. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
+
+## Curves
+
+![VVDD against VDDA](plots/vvdd_vs_vdda.png)
+
+VVDD of the 16 columns of the die of seed 1 against the supply, at the three corners (supply bench, extracted column on the schematic bias tree, `make datasheet`). The shaded band spans the columns, and the grey band is the specified supply range.
+
+![Wake at tt](plots/wake_tt.png)
+
+![Wake at ss_cold](plots/wake_ss_cold.png)
+
+EN, VVDD of column 0, the stage-1 node of cell 0/0, VNW and BIT0 through one read at tt and at ss_cold (macro bench, extracted column, die of seed 1, `make corners`).
+
+![Flipped bits](plots/flipped_bits.png)
+
+Bits that differ from the typical read at each corner for both dies (macro bench, extracted column, `make corners`), with the model's expected count from the same runs.
+
+![Model bit error](plots/model_ber.png)
+
+The model's bit error against the typical read over temperature and supply for both dies (`make ber`), beside the rates that the self-regulated, reconfigurable subthreshold inverter PUF paper measured in 65 nm before any stabilization (abstract and Sections IV.B and IV.C).
+
+## Layout
+
+![Drawn column](akaveil_column.png)
+
+The drawn column holds the follower, header and bleed at the top, 16 cells between two dummy cells, and the latch with its matching capacitor at the bottom. It measures 7004 um2 (from LVS) with 589 fF of extracted wiring. Stages 1 and 2 of every cell are a matched pair, and the latch input pair is interdigitated with dummies. The reference, the bias tree and the drivers are not drawn.
+
+## Limitations
+
+- The noise of the cells is an estimate from ngspice's `.noise` at the operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every bit error in this datasheet rests on that estimate.
+- The kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero), so the simulated line sensitivity may be optimistic. With every native at 0.5 um, in a bin that models DIBL, the line sensitivity came to 7.6 to 10.9 mV/V.
+- At ss_cold weak cells cannot pull the drawn READ line past VMID within the evaluation, so the read at that corner misses the wake, validity and flip rows of the specification. The model sees the cells' decisions and not the read, so it does not predict those flips either.
+- The supply and temperature sweeps of the model extrapolate one step of each kind linearly.
