@@ -56,15 +56,15 @@ NOISE_SUFFIX = "noise.txt"
 # tell dies apart. VNW is held to the same 5 mV, because a well that still moves
 # shifts every cell the same way. Two operating points of one die agree
 # exactly, so the enrolled fingerprint keeps 0.1 mV.
+TRANSIENT_TOLERANCE_MV = 5.0
+ENROLLED_TOLERANCE_MV = 0.1
+
 # Model's operating points, a step toward the middle of each range
 SUPPLY_STEP_V = 0.1
 SUPPLY_MIDDLE_V = 1.8
 TEMP_STEP_C = 10.0
 TEMP_MIDDLE_C = 35.0
 MODEL_FILE = "model_parameters.json"
-
-TRANSIENT_TOLERANCE_MV = 5.0
-ENROLLED_TOLERANCE_MV = 0.1
 
 
 class BenchError(Exception):
@@ -609,9 +609,9 @@ def main(argv=None):
         return 1
 
     # Typical read of this die, for the model
-    margins_mv = 1e3 * model.decision_margin(op["vm1"], op["v2"], op["stage3"], op["vmid"],
-                                             op["vvdd"][np.newaxis, :], cell["gain"])
     if args.enroll:
+        margins_mv = 1e3 * model.decision_margin(op["vm1"], op["v2"], op["stage3"], op["vmid"],
+                                                 op["vvdd"][np.newaxis, :], cell["gain"])
         typical = {"margins_mv": margins_mv.reshape(-1).tolist(), "noise_mv": 1e3 * cell["noise"]}
         flipped = 0
     else:

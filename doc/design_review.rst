@@ -64,7 +64,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R9
      - The macro transient may not fit the CPU budget of CI.
      - serious
-     - The transient uses the KLU solver. The CPU time of each macro run, of its three operating points and of its one-cell deck is printed. The transient takes about 19 CPU minutes on the extracted column, over the 15-minute budget, and the closing note of each change records the wall time of a whole CI run.
+     - The transient uses the KLU solver. The CPU time of each macro run, of its three operating points and of its one-cell deck is printed. A macro run takes about 20.5 CPU minutes on the extracted column, over the 15-minute budget, and the closing note of each change records the wall time of a whole CI run.
      - tran_cpu_s, op_cpu_s and cell_cpu_s of every macro run
      - covered
    * - R10
