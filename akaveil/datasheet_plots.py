@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from akaveil import macro_bench, waveforms  # noqa: E402
+from akaveil import macro_bench, measure, waveforms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEEDS = (1, 2)
@@ -61,7 +61,7 @@ def read_table(path):
 def plot_supply(root, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner in CORNERS:
-        names, data = read_table(run_folder(root, "supply", corner, 1) / "supply_sweep.txt")
+        _, data = read_table(run_folder(root, "supply", corner, 1) / "supply_sweep.txt")
         vdda, vvdd = data[:, 0], data[:, 1:]
         axes.fill_between(vdda, vvdd.min(axis=1), vvdd.max(axis=1), color=COLOURS[corner], alpha=0.3)
         axes.plot(vdda, vvdd.mean(axis=1), color=COLOURS[corner], label=f"{corner}, 16 columns")
@@ -84,15 +84,15 @@ def plot_wake(root, out, corner):
     macro_bench.use_netlist((folder / "cells.spice").read_text())
     waves = waveforms.read_wrdata(folder / "macro.txt")
     time = waves["time"] * 1e6
-    traces = [("EN", "v(en)", 1.0), ("VVDD column 0", f"v({macro_bench.vvdd_node(0)})", 1.0),
-              ("VM1 cell 0/0", f"v({macro_bench.cell_node(0, 0, 'vm1')})", 1.0),
-              ("VNW", f"v({macro_bench.BIAS_NODES['vnw']})", 1.0), ("BIT column 0", "v(bit0)", 1.0)]
+    traces = [("EN", "v(en)"), ("VVDD column 0", f"v({macro_bench.vvdd_node(0)})"),
+              ("VM1 cell 0/0", f"v({macro_bench.cell_node(0, 0, 'vm1')})"),
+              ("VNW", f"v({macro_bench.BIAS_NODES['vnw']})"), ("BIT column 0", "v(bit0)")]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True, height_ratios=(1, 2))
-    for label, name, scale in traces:
+    for label, name in traces:
         if name not in waves:
             raise PlotError(f"{folder / 'macro.txt'} has no {name}")
         axes = upper if label in ("EN", "BIT column 0") else lower
-        axes.plot(time, waves[name] * scale, label=label, linewidth=0.9)
+        axes.plot(time, waves[name], label=label, linewidth=0.9)
     upper.set_ylabel("V")
     lower.set_ylabel("V")
     lower.set_xlabel("time (us)")
@@ -106,8 +106,8 @@ def plot_wake(root, out, corner):
 
 # Flipped bits per corner
 
-def figure_values(log_path, name):
-    values = re.findall(rf"^{name} = ([-0-9.eE+]+)$", Path(log_path).read_text(), re.M)
+def figure_value(log_text, log_path, name):
+    values = re.findall(rf"^{name} = ([-0-9.eE+]+)$", log_text, re.M)
     if len(values) != 1:
         raise PlotError(f"{log_path} prints {name} {len(values)} times")
     return float(values[0])
@@ -117,10 +117,12 @@ def plot_flips(root, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     width = 0.35
     for index, seed in enumerate(SEEDS):
-        flips = [figure_values(run_folder(root, "macro", corner, seed) / "command.log", "flipped_bits")
-                 for corner in CORNERS]
-        model_flips = [2.56 * figure_values(run_folder(root, "macro", corner, seed) / "command.log",
-                                            "model_flip_pct") for corner in CORNERS]
+        flips, model_flips = [], []
+        for corner in CORNERS:
+            log_path = run_folder(root, "macro", corner, seed) / "command.log"
+            log_text = log_path.read_text()
+            flips.append(figure_value(log_text, log_path, "flipped_bits"))
+            model_flips.append(measure.KEY_BITS / 100 * figure_value(log_text, log_path, "model_flip_pct"))
         positions = np.arange(len(CORNERS)) + (index - 0.5) * width
         axes.bar(positions, flips, width, label=f"transistors, seed {seed}")
         axes.plot(positions, model_flips, "k_", markersize=14, label="model" if index == 0 else None)

@@ -11,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROWS = 16
-COLUMNS = 16
-CELLS = ROWS * COLUMNS
+from akaveil.measure import COLUMNS, ROWS
+from akaveil.measure import KEY_BITS as CELLS
 
 # A stage whose output lies within this fraction of VVDD from a rail is saturated
 RAIL_FRACTION = 0.1
@@ -213,20 +212,23 @@ def load(path):
 
 # Predictions on the simulated die
 
+def _flip_fraction(params, golden, supply_step, temp_step):
+    ones = ones_probability(shifted_margins(params, supply_step, temp_step), noise_at(params, temp_step))
+    return float(np.mean(read_error(ones, golden)))
+
+
 def die_flip_fraction(params, supply_step=0.0, temp_step=0.0):
     """Expected fraction of bits that differ from the typical read's golden key.
 
     The golden key is the noise-free decision at the typical corner, as an
     enrolment that votes over many reads would store it.
     """
-    ones = ones_probability(shifted_margins(params, supply_step, temp_step), noise_at(params, temp_step))
-    return float(np.mean(read_error(ones, params.typical_margins > 0)))
+    return _flip_fraction(params, params.typical_margins > 0, supply_step, temp_step)
 
 
 def step_flip_fraction(params, supply_step=0.0, temp_step=0.0):
     """Expected fraction of bits that differ from this corner's golden key after a step."""
-    ones = ones_probability(shifted_margins(params, supply_step, temp_step), noise_at(params, temp_step))
-    return float(np.mean(read_error(ones, params.margins > 0)))
+    return _flip_fraction(params, params.margins > 0, supply_step, temp_step)
 
 
 def die_native_error(params):
