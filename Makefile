@@ -73,7 +73,7 @@ test:
 
 # A macro-level ngspice run of the extracted column holds about 3.3 GB, so the
 # job count follows the memory
-SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), int(memory / (4 * 2**30)))))")
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), int(memory / (3.5 * 2**30)))))")
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits.toml); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done

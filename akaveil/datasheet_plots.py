@@ -81,11 +81,11 @@ def plot_supply(root, out):
 
 def plot_wake(root, out, corner):
     folder = run_folder(root, "macro", corner, 1)
-    macro_bench.use_netlist((folder / "cells.spice").read_text())
+    naming = macro_bench.column_naming((folder / "cells.spice").read_text())
     waves = waveforms.read_wrdata(folder / "macro.txt")
     time = waves["time"] * 1e6
     traces = [("EN", "v(en)"), ("VVDD column 0", f"v({macro_bench.vvdd_node(0)})"),
-              ("VM1 cell 0/0", f"v({macro_bench.cell_node(0, 0, 'vm1')})"),
+              ("VM1 cell 0/0", f"v({naming.cell(0, 0, 'vm1')})"),
               ("VNW", f"v({macro_bench.BIAS_NODES['vnw']})"), ("BIT column 0", "v(bit0)")]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True, height_ratios=(1, 2))
     for label, name in traces:

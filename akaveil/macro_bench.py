@@ -9,11 +9,12 @@ import resource
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from akaveil import cosim, enrolment, measure, model, waveforms
+from akaveil import cosim, enrolment, measure, model, timing, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
@@ -22,20 +23,11 @@ ENROLMENT = ROOT / "benches" / "enrolled_keys.json"
 ENROL_FOLDER = ROOT / "build" / "enrol"
 GENERATED_BY = "make enroll (benches/macro.py --enroll), from the macro bench at tt"
 
-# Sequence timing of the bench
-START_NS = 300.0
-CLOCK_NS = 100.0
-WAKE_CYCLES = 37
-PRE_CYCLES = 3
-EVAL_CYCLES = 8
-
 # Run to 2.1 us past EN falling, for the idle-current window
-READ_CYCLES = 1 + WAKE_CYCLES + measure.ROWS * (PRE_CYCLES + EVAL_CYCLES + 2) + 1
-STOP_US = START_NS / 1e3 + READ_CYCLES * CLOCK_NS / 1e3 + 2.1
+IDLE_TAIL_US = 2.1
 
 LEVELS_ABOVE = ["spice/akaveil_macro.spice"]
-BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vpre": "xmacro.vpre",
-              "vnw": "xmacro.vnw"}
+BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vnw": "xmacro.vnw"}
 FINGERPRINT_CELLS = [(0, 0), (7, 7), (15, 15)]
 
 # One-cell bench
@@ -71,23 +63,39 @@ class BenchError(Exception):
     """A run whose figures cannot be trusted."""
 
 
-# The drawn column is extracted flat, so a cell's node x/n becomes x_n there
-FLAT_COLUMN = {"flat": True}
+@dataclass(frozen=True)
+class Naming:
+    """Names of the nodes inside the macro's columns.
+
+    The drawn column is extracted flat, so the node n of its instance x is
+    x_n there and x.n in the schematic column.
+    """
+
+    flat: bool
+
+    def inside(self, column, instance, node):
+        separator = "_" if self.flat else "."
+        return f"xmacro.xcol{column}.{instance}{separator}{node}"
+
+    def cell(self, row, column, node):
+        return self.inside(column, f"xcell{row}", node)
+
+    def vmidl(self, column):
+        return self.inside(column, "xlatch", "vmidl")
 
 
-def use_netlist(netlist_text):
-    """Name cell nodes as the column in this netlist has them, drawn and flat or schematic."""
+def column_naming(netlist_text):
+    """Naming of the column in this netlist, drawn and flat or schematic."""
     _, lines = subcircuit(netlist_text, "akaveil_column")
-    FLAT_COLUMN["flat"] = not any(line.split()[-1].lower() == "akaveil_cell" for line in lines)
-
-
-def cell_node(row, column, node):
-    separator = "_" if FLAT_COLUMN["flat"] else "."
-    return f"xmacro.xcol{column}.xcell{row}{separator}{node}"
+    return Naming(flat=not any(line.split()[-1].lower() == "akaveil_cell" for line in lines))
 
 
 def vvdd_node(column):
     return f"xmacro.xcol{column}.vvdd"
+
+
+def read_node(column):
+    return f"xmacro.xcol{column}.read"
 
 
 def macro_instance():
@@ -108,12 +116,12 @@ def subcircuit(netlist_text, cell):
 
 
 def supply_devices(netlist_text, cell):
-    """Devices of a subcircuit with a channel terminal on VDDA, as (instance, model, sign).
+    """Devices of a subcircuit with a channel terminal on VDDA, as (instance, model).
 
     ngspice gives a MOSFET's id positive in normal conduction for either type and
-    whichever terminal is named the drain (a drawn header named drain-first on
-    VDDA reads as positive as the schematic's), so every device that draws from
-    VDDA has sign +1.
+    whichever terminal is named the drain, so the currents of these devices add
+    as they are (a drawn header named drain-first on VDDA reads as positive as
+    the schematic's).
     """
     _, lines = subcircuit(netlist_text, cell)
     found = []
@@ -127,21 +135,22 @@ def supply_devices(netlist_text, cell):
         drain, source = words[1].upper(), words[3].upper()
         if "VDDA" not in (drain, source):
             continue
-        found.append((words[0].lower(), model.lower(), 1))
+        found.append((words[0].lower(), model.lower()))
     if not found:
         raise BenchError(f"no device of {cell} draws from VDDA")
     return found
 
 
-def follower_devices(netlist_text):
-    """The column's header and bleed as (path below the column, instance, model, sign).
+def follower_devices(netlist_text, naming):
+    """The column's header and bleed as (path below the column, instance, model).
 
     The drawn column is flat with renumbered devices, so they are found by their
     connections: the header is the PMOS with gate EN_B and a terminal on VDDA,
     the bleed the NMOS with gate VBLEED and a terminal on VVDD. Both conduct
-    normally, so their sign is +1 however the extraction names their terminals.
+    normally, so their id is positive however the extraction names their
+    terminals.
     """
-    if FLAT_COLUMN["flat"]:
+    if naming.flat:
         cell, path, nodes = "akaveil_column", "", {"vvdd": "VVDD"}
     else:
         cell, path, nodes = "akaveil_follower", ".xfollower", {}
@@ -154,9 +163,9 @@ def follower_devices(netlist_text):
             continue
         drain, gate, source = (nodes.get(word.lower(), word.upper()) for word in words[1:4])
         if "pfet" in model and gate == "EN_B" and "VDDA" in (drain, source):
-            headers.append((path, words[0].lower(), model, 1))
+            headers.append((path, words[0].lower(), model))
         if "nfet" in model and gate == "VBLEED" and "VVDD" in (drain, source):
-            bleeds.append((path, words[0].lower(), model, 1))
+            bleeds.append((path, words[0].lower(), model))
     if len(headers) != 1 or len(bleeds) != 1:
         raise BenchError(f"{cell} has {len(headers)} headers on EN_B and {len(bleeds)} bleeds on VBLEED, "
                          "the bench needs exactly one of each")
@@ -177,12 +186,18 @@ def deck_head(header, netlist):
     return lines
 
 
-def transient_deck(header, netlist, vvp, saves, wave_file):
+def stop_us(parameters):
+    """End of the transient, from the sequencer's wait and row length."""
+    cycles = 1 + parameters["WAKE_CYCLES"] + ROWS * timing.row_cycles(parameters) + 1
+    return (timing.START_NS + cycles * timing.CLOCK_NS) / 1e3 + IDLE_TAIL_US
+
+
+def transient_deck(header, netlist, vvp, saves, wave_file, stop):
     lines = ["* akaveil macro transient"] + deck_head(header, netlist)
-    lines.append(cosim.cards(vvp, start_ns=START_NS, clock_period_ns=CLOCK_NS))
+    lines.append(cosim.cards(vvp, start_ns=timing.START_NS, clock_period_ns=timing.CLOCK_NS))
     for column in range(COLUMNS):
         lines.append(f"cload{column} BIT{column} 0 5f")
-    lines += [".options klu", f".tran 5n {STOP_US}u", ".control", "set num_threads=1",
+    lines += [".options klu", f".tran 5n {stop:.6g}u", ".control", "set num_threads=1",
               "save " + " ".join(saves), "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata {wave_file} " + " ".join(saves), ".endc", ".end"]
@@ -200,7 +215,7 @@ def op_deck(header, netlist, probes, commands=()):
     lines = ["* akaveil macro awake operating point"] + deck_head(header, netlist)
 
     # Hold the macro awake with rows, PRE and STROBE low
-    lines += ["ven EN 0 {vdd}", "vpre PRE 0 0", "vstrobe STROBE 0 0"]
+    lines += ["ven EN 0 {vdd}", "vprecharge PRE 0 0", "vstrobe STROBE 0 0"]
     lines += [f"vrow{r} ROW{r} 0 0" for r in range(ROWS)]
     lines += [f"cload{c} BIT{c} 0 5f" for c in range(COLUMNS)]
     lines += [".options klu", ".control", "set num_threads=1", *commands, "op"]
@@ -335,23 +350,25 @@ def run_ngspice(deck, folder, name):
     return text, cpu
 
 
-def compile_sequencer(folder):
+def compile_sequencer(folder, parameters):
+    """Compile the sequencer in its d_cosim wrapper with the RTL's own parameter values.
+
+    The wrapper carries defaults of its own, so the RTL's are passed to it.
+    """
     vvp = folder / "sequencer.vvp"
     sources = [ROOT / "rtl" / "akaveil_sequencer.sv", ROOT / "benches" / "akaveil_sequencer_cosim.sv"]
     print("macro: compiling the sequencer with Icarus", flush=True)
-    parameters = [f"-Pakaveil_sequencer_cosim.WAKE_CYCLES={WAKE_CYCLES}",
-                  f"-Pakaveil_sequencer_cosim.PRE_CYCLES={PRE_CYCLES}",
-                  f"-Pakaveil_sequencer_cosim.EVAL_CYCLES={EVAL_CYCLES}"]
-    subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(vvp), *map(str, sources)], check=True)
+    overrides = [f"-Pakaveil_sequencer_cosim.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(vvp), *map(str, sources)], check=True)
     return vvp
 
 
-def op_probes():
-    probes = [cell_node(r, c, node) for r in range(ROWS) for c in range(COLUMNS) for node in ("vm1", "v2", "v3")]
+def op_probes(naming):
+    probes = [naming.cell(r, c, node) for r in range(ROWS) for c in range(COLUMNS) for node in ("vm1", "v2", "v3")]
     return probes + [vvdd_node(c) for c in range(COLUMNS)] + list(BIAS_NODES.values())
 
 
-def op_state(values):
+def op_state(values, naming):
     """Cell stage voltages, rails and fingerprint of one printed operating point."""
     def value(node):
         try:
@@ -360,27 +377,28 @@ def op_state(values):
             raise BenchError(f"the operating point printed no v({node})") from None
 
     def cells(node):
-        return np.array([[value(cell_node(r, c, node)) for c in range(COLUMNS)] for r in range(ROWS)])
+        return np.array([[value(naming.cell(r, c, node)) for c in range(COLUMNS)] for r in range(ROWS)])
 
-    print_fingerprint = measure.fingerprint(*(value(cell_node(r, c, "vm1")) for r, c in FINGERPRINT_CELLS),
+    print_fingerprint = measure.fingerprint(*(value(naming.cell(r, c, "vm1")) for r, c in FINGERPRINT_CELLS),
                                             value(vvdd_node(0)), value(BIAS_NODES["vnw"]))
     return {"vm1": cells("vm1"), "v2": cells("v2"), "stage3": cells("v3"), "vmid": value(BIAS_NODES["vmid"]),
             "vvdd": np.array([value(vvdd_node(c)) for c in range(COLUMNS)]), "vnw": value(BIAS_NODES["vnw"]),
             "fingerprint": print_fingerprint, "values": values}
 
 
-def operating_point(header, netlist, folder, vdd, temp):
+def operating_point(header, netlist, folder, vdd, temp, naming):
     """The awake operating point at the corner, and at the model's supply and temperature steps.
 
     Each is a deck of its own, because a second op in one deck took ten times
     as long as the first, and its warnings broke into the first one's prints.
     """
-    text, cpu = run_ngspice(op_deck(header, netlist, op_probes()), folder, "op")
-    op = op_state(waveforms.read_op_values(text))
+    probes = op_probes(naming)
+    text, cpu = run_ngspice(op_deck(header, netlist, probes), folder, "op")
+    op = op_state(waveforms.read_op_values(text), naming)
     op["steps"] = {}
     for name, (commands, _) in step_commands(vdd, temp).items():
-        text, step_cpu = run_ngspice(op_deck(header, netlist, op_probes(), commands), folder, f"op_{name}")
-        op["steps"][name] = op_state(waveforms.read_op_values(text))
+        text, step_cpu = run_ngspice(op_deck(header, netlist, probes, commands), folder, f"op_{name}")
+        op["steps"][name] = op_state(waveforms.read_op_values(text), naming)
         cpu += step_cpu
     op["cpu"] = cpu
     return op
@@ -428,41 +446,59 @@ def cell_results(log_text, ac_file, noise_file):
     return cell_figures(frequency, gain, noise_frequency, density, values["onoise_total"])
 
 
-def transient_saves(netlist_text):
-    """Vectors of the transient, with the header, bleed and block currents among them."""
-    saves = ["v(en)", "v(clk)", "v(strobe)", "v(pre)"] + [f"v(bit{c})" for c in range(COLUMNS)]
+def read_vectors(naming):
+    """Vector names of the read's waveforms, as Read.from_waveforms takes them."""
+    return {
+        "nodes": {label: f"v({node})" for label, node in BIAS_NODES.items()}
+        | {f"vvdd{c}": f"v({vvdd_node(c)})" for c in range(COLUMNS)},
+        "read_lines": [f"v({read_node(c)})" for c in range(COLUMNS)],
+        "references": [f"v({naming.vmidl(c)})" for c in range(COLUMNS)],
+        "stage3": [[f"v({naming.cell(r, c, 'v3')})" for c in range(COLUMNS)] for r in range(ROWS)],
+    }
+
+
+def transient_saves(netlist_text, naming):
+    """Vectors of the transient, with the header, bleed and block currents among them.
+
+    V2 of every cell is saved beside V3, so that a misread can be traced to
+    its cell's stages.
+    """
+    vectors = read_vectors(naming)
+    saves = ["v(en)", "v(clk)", "v(strobe)", "v(pre)"] + [f"v(row{r})" for r in range(ROWS)]
+    saves += [f"v(bit{c})" for c in range(COLUMNS)]
     saves += [f"v({node})" for node in BIAS_NODES.values()] + [f"v({vvdd_node(c)})" for c in range(COLUMNS)]
-    saves += [f"v({cell_node(r, c, 'vm1')})" for r, c in FINGERPRINT_CELLS] + ["i(vdda)"]
-    header, bleed = follower_devices(netlist_text)
-    headers = [(device_current(f"xmacro.xcol{c}{header[0]}", header[1], header[2]), header[3]) for c in range(COLUMNS)]
-    bleeds = [(device_current(f"xmacro.xcol{c}{bleed[0]}", bleed[1], bleed[2]), bleed[3]) for c in range(COLUMNS)]
+    saves += vectors["read_lines"] + vectors["references"]
+    saves += [f"v({naming.cell(r, c, node)})" for r in range(ROWS) for c in range(COLUMNS) for node in ("v2", "v3")]
+    saves += [f"v({naming.cell(r, c, 'vm1')})" for r, c in FINGERPRINT_CELLS] + ["i(vdda)"]
+
+    # Add the device currents of the block split
+    (header_path, header, header_model), (bleed_path, bleed, bleed_model) = follower_devices(netlist_text, naming)
+    headers = [device_current(f"xmacro.xcol{c}{header_path}", header, header_model) for c in range(COLUMNS)]
+    bleeds = [device_current(f"xmacro.xcol{c}{bleed_path}", bleed, bleed_model) for c in range(COLUMNS)]
     blocks = {}
-    for name, cell, path in (("reference", "akaveil_reference", "xmacro.xreference"), ("bias", "akaveil_bias", "xmacro.xbias")):
-        blocks[name] = [(device_current(path, instance, model), sign) for instance, model, sign in supply_devices(netlist_text, cell)]
-    saves += [name for name, _ in headers + bleeds] + [name for devices in blocks.values() for name, _ in devices]
+    for name, cell, path in (("reference", "akaveil_reference", "xmacro.xreference"),
+                             ("bias", "akaveil_bias", "xmacro.xbias")):
+        blocks[name] = [device_current(path, instance, model) for instance, model in supply_devices(netlist_text, cell)]
+    saves += headers + bleeds + [name for devices in blocks.values() for name in devices]
     return saves, headers, bleeds, blocks
 
 
-def transient(header, netlist, folder, netlist_text):
-    vvp = compile_sequencer(folder)
-    saves, headers, bleeds, blocks = transient_saves(netlist_text)
+def transient(header, netlist, folder, netlist_text, naming):
+    parameters = timing.sequencer_defaults()
+    vvp = compile_sequencer(folder, parameters)
+    saves, headers, bleeds, blocks = transient_saves(netlist_text, naming)
     wave_file = folder / "macro.txt"
-    _, cpu = run_ngspice(transient_deck(header, netlist, vvp.name, saves, wave_file.name), folder, "tran")
+    deck = transient_deck(header, netlist, vvp.name, saves, wave_file.name, stop_us(parameters))
+    _, cpu = run_ngspice(deck, folder, "tran")
     return waveforms.read_wrdata(wave_file), headers, bleeds, blocks, cpu
 
 
-def read_nodes():
-    """Labels of the read's analog nodes, mapped to their saved vectors."""
-    nodes = {name: f"v({node})" for name, node in BIAS_NODES.items()}
-    return nodes | {f"vvdd{c}": f"v({vvdd_node(c)})" for c in range(COLUMNS)}
-
-
-def transient_agreement(waves, op_values, at):
+def transient_agreement(waves, op_values, at, naming):
     """Worst difference in mV between the transient at a time and the operating point.
 
     The nodes are VM1 of the fingerprint cells, every VVDD and VNW.
     """
-    probes = [cell_node(r, c, "vm1") for r, c in FINGERPRINT_CELLS] + [vvdd_node(c) for c in range(COLUMNS)]
+    probes = [naming.cell(r, c, "vm1") for r, c in FINGERPRINT_CELLS] + [vvdd_node(c) for c in range(COLUMNS)]
     probes.append(BIAS_NODES["vnw"])
     worst = 0.0
     for node in probes:
@@ -477,16 +513,17 @@ def transient_agreement(waves, op_values, at):
 
 
 def block_currents(waves, headers, bleeds, blocks, start, stop):
+    """Mean current of each block over [start, stop], uA, the latches taking the remainder."""
     time_axis = waves["time"]
 
-    def average(names, sign):
-        return measure.block_current_ua(time_axis, [waves[name.lower()] for name in names], sign, start, stop)
+    def average(names):
+        return measure.block_current_ua(time_axis, [waves[name.lower()] for name in names], start, stop)
 
     total = measure.active_current_ua(time_axis, waves["i(vdda)"], start, stop)
-    reference = sum(average([name], sign) for name, sign in blocks["reference"])
-    bias = sum(average([name], sign) for name, sign in blocks["bias"])
-    follower = sum(average([name], sign) for name, sign in bleeds)
-    array = sum(average([name], sign) for name, sign in headers) - follower
+    reference = average(blocks["reference"])
+    bias = average(blocks["bias"])
+    follower = average(bleeds)
+    array = average(headers) - follower
     latch = total - reference - bias - follower - array
     return {"reference": reference, "bias": bias, "follower": follower, "array": array, "latch": latch}
 
@@ -554,18 +591,23 @@ def main(argv=None):
     started = time.time()
     try:
         netlist_text = Path(netlist).read_text()
-        use_netlist(netlist_text)
-        op = operating_point(header, netlist, folder, vdd, temp)
+        naming = column_naming(netlist_text)
+        op = operating_point(header, netlist, folder, vdd, temp, naming)
         cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd"][0], op["vnw"])
         step_cell = step_cells(header, netlist, folder, netlist_text, op, vdd, temp)
-        offsets = measure.stage1_offsets(op["vm1"], op["v2"], cell["gain"])
-        marginal = measure.marginal_cells(offsets, cell["noise"])
-        waves, headers, bleeds, blocks, tran_cpu = transient(header, netlist, folder, netlist_text)
-        read = measure.Read.from_waveforms(waves, vdd, nodes=read_nodes())
+
+        # Judge each cell by its margin, referred through stage 3 where that stage is linear
+        margins = measure.cell_margins(op["vm1"], op["v2"], op["stage3"], op["vmid"], op["vvdd"], cell["gain"])
+        marginal = measure.marginal_cells(margins, cell["noise"])
+        linear = measure.stage3_linear(op["stage3"], op["vvdd"])
+
+        waves, headers, bleeds, blocks, tran_cpu = transient(header, netlist, folder, netlist_text, naming)
+        read = measure.Read.from_waveforms(waves, vdd, clock_period=timing.CLOCK_NS * 1e-9, **read_vectors(naming))
         figures = measure.evaluate(read, op["stage3"], op["vmid"], marginal)
+        misreads = measure.misreads(figures)
 
         # Compare the transient's awake state with the operating point
-        worst = transient_agreement(waves, op["values"], figures.captures[-1] - 10e-9)
+        worst = transient_agreement(waves, op["values"], figures.captures[-1] - 10e-9, naming)
     except (BenchError, waveforms.WaveformError, measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1
@@ -596,7 +638,16 @@ def main(argv=None):
     print("macro: the one-cell bench draws its own mismatch, so cell_gain and cell_noise_mv "
           "belong to the corner and not to this die")
     print(f"marginal_cells = {int(np.count_nonzero(marginal))}")
-    print(f"bits_against_op = {int(np.count_nonzero(~figures.op_agrees))}")
+    print(f"stage3_linear_cells = {int(np.count_nonzero(linear))}")
+    print(f"precharge_error_max_mv = {figures.precharge_error_max_mv:.4f}")
+
+    # Trace every misread to the precharge, the strobe and its cell's settling
+    print(f"bits_against_op = {len(misreads)}")
+    print(f"unsettled_misreads = {sum(not misread.settled for misread in misreads)}")
+    for misread in misreads:
+        print(f"misread row {misread.row} column {misread.column}: READ-VMIDL {misread.precharge_mv:+.3f} mV "
+              f"as PRE falls, {misread.strobe_mv:+.3f} mV 2 ns before the strobe, "
+              f"cell {'settled' if misread.settled else 'unsettled'}")
     print(f"forward_bias_max_mv = {figures.forward_bias_max_mv:.4f}")
 
     print(f"tran_cpu_s = {tran_cpu:.1f}")

@@ -15,16 +15,19 @@ KEY_BITS = ROWS * COLUMNS
 SAMPLE_LEAD = 10e-9
 CAPTURE_GUARD = 10e-9
 BIT_LEAD = 1e-9
+STROBE_LEAD = 2e-9
+ROW_LEAD = 10e-9
 SETTLE_FRACTION = 0.01
 REFERENCE_ROWS = slice(8, 16)
-PRECHARGE_WINDOW = 2e-3
+PRECHARGE_WINDOW = 1e-3
 RAIL_FRACTION = 0.1
 MARGINAL_SIGMAS = 3.0
 IDLE_DELAY = 1e-6
 IDLE_SPAN = 1e-6
 
-BIAS_LABELS = ("vbp", "vbias", "vmid", "vpre", "vnw")
-NODE_LABELS = BIAS_LABELS + tuple(f"vvdd{column}" for column in range(COLUMNS))
+# Rails that set the cells' state, judged by the median rule
+RAIL_LABELS = ("vbp", "vbias", "vnw") + tuple(f"vvdd{column}" for column in range(COLUMNS))
+NODE_LABELS = RAIL_LABELS + ("vmid",)
 FINGERPRINT_NAMES = ("vm1_r0_c0", "vm1_r7_c7", "vm1_r15_c15", "vvdd_c0", "vnw")
 
 
@@ -34,14 +37,23 @@ class MeasureError(Exception):
 
 @dataclass
 class Read:
-    """Waveforms of one macro read on a common time grid (seconds, volts)."""
+    """Waveforms of one macro read on a common time grid (seconds, volts).
+
+    rows holds ROW[r] as [row, time], read_lines and references hold READ and
+    VMIDL of each column as [column, time], and stage3 holds V3 of every cell
+    as [row, column, time].
+    """
 
     time: np.ndarray
     en: np.ndarray
     clk: np.ndarray
     strobe: np.ndarray
     pre: np.ndarray
+    rows: np.ndarray
     bits: list[np.ndarray]
+    read_lines: np.ndarray
+    references: np.ndarray
+    stage3: np.ndarray
     nodes: dict[str, np.ndarray]
     vddd: float
     clock_period: float = 100e-9
@@ -60,21 +72,28 @@ class Read:
             raise MeasureError(f"{len(self.bits)} bit waveforms, the macro has {COLUMNS} columns")
         missing = [label for label in NODE_LABELS if label not in self.nodes]
         if missing:
-            raise MeasureError(f"the read has no {', '.join(missing)} to judge settling by")
+            raise MeasureError(f"the read has no waveform of {', '.join(missing)}")
 
         self.en = self._checked("v(en)", self.en)
         self.clk = self._checked("v(clk)", self.clk)
         self.strobe = self._checked("v(strobe)", self.strobe)
         self.pre = self._checked("v(pre)", self.pre)
+        self.rows = self._checked("ROW lines", self.rows, (ROWS,))
         self.bits = [self._checked(f"bit {column}", wave) for column, wave in enumerate(self.bits)]
+        self.read_lines = self._checked("READ lines", self.read_lines, (COLUMNS,))
+        self.references = self._checked("VMIDL nodes", self.references, (COLUMNS,))
+        self.stage3 = self._checked("stage-3 outputs", self.stage3, (ROWS, COLUMNS))
         self.nodes = {name: self._checked(name, wave) for name, wave in self.nodes.items()}
 
-    def _checked(self, name: str, wave) -> np.ndarray:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != self.time.shape:
-            raise MeasureError(f"{name} has {wave.size} points, time has {self.time.size}")
+    def _checked(self, name: str, wave, count: tuple[int, ...] = ()) -> np.ndarray:
+        try:
+            wave = np.asarray(wave, dtype=float)
+        except ValueError:
+            raise MeasureError(f"{name} are not waveforms of equal length") from None
+        if wave.shape != count + self.time.shape:
+            raise MeasureError(f"{name}: shape {wave.shape}, the read needs {count + self.time.shape}")
         if not np.all(np.isfinite(wave)):
-            raise MeasureError(f"{name} holds values that are not finite")
+            raise MeasureError(f"{name}: values that are not finite")
         return wave
 
     @classmethod
@@ -83,7 +102,11 @@ class Read:
         waves: Mapping[str, np.ndarray],
         vddd: float,
         nodes: Mapping[str, str] | Sequence[str],
+        read_lines: Sequence[str],
+        references: Sequence[str],
+        stage3: Sequence[Sequence[str]],
         bits: Sequence[str] | None = None,
+        rows: Sequence[str] | None = None,
         en: str = "v(en)",
         clk: str = "v(clk)",
         strobe: str = "v(strobe)",
@@ -93,10 +116,13 @@ class Read:
         """Pick a read's vectors by name from a read_wrdata result.
 
         nodes maps a label to a vector name, or lists vector names used as
-        their own labels. bits defaults to v(bit0) to v(bit15).
+        their own labels. stage3 names V3 as [row][column]. bits defaults to
+        v(bit0) to v(bit15) and rows to v(row0) to v(row15).
         """
         if bits is None:
             bits = [f"v(bit{column})" for column in range(COLUMNS)]
+        if rows is None:
+            rows = [f"v(row{row})" for row in range(ROWS)]
         if not isinstance(nodes, Mapping):
             nodes = {name: name for name in nodes}
 
@@ -106,13 +132,24 @@ class Read:
             except KeyError:
                 raise MeasureError(f"vector {name} is not in the waveforms") from None
 
+        def vectors(names: Sequence[str], count: int, what: str) -> list[np.ndarray]:
+            if len(names) != count:
+                raise MeasureError(f"{len(names)} {what} named, the macro has {count}")
+            return [vector(name) for name in names]
+
+        if len(stage3) != ROWS:
+            raise MeasureError(f"stage-3 outputs named for {len(stage3)} rows, the macro has {ROWS}")
         return cls(
             time=vector("time"),
             en=vector(en),
             clk=vector(clk),
             strobe=vector(strobe),
             pre=vector(pre),
-            bits=[vector(name) for name in bits],
+            rows=vectors(rows, ROWS, "ROW lines"),
+            bits=vectors(bits, COLUMNS, "bit outputs"),
+            read_lines=vectors(read_lines, COLUMNS, "READ lines"),
+            references=vectors(references, COLUMNS, "VMIDL nodes"),
+            stage3=[vectors(names, COLUMNS, f"stage-3 outputs of row {row}") for row, names in enumerate(stage3)],
             nodes={label: vector(name) for label, name in nodes.items()},
             vddd=vddd,
             clock_period=clock_period,
@@ -128,13 +165,18 @@ class Figures:
     strobes: np.ndarray
     captures: np.ndarray
     precharge_falls: np.ndarray
+    row_rises: np.ndarray
     samples: dict[str, np.ndarray]
-    precharge_vmid: np.ndarray
     settled: np.ndarray
+    precharge_error: np.ndarray
+    strobe_difference: np.ndarray
+    precharged: np.ndarray
+    precharge_error_max_mv: float
     bit_volts: np.ndarray
     values: np.ndarray
     full_rail: np.ndarray
     op_agrees: np.ndarray
+    cell_settled: np.ndarray
     marginal: np.ndarray
     valid: np.ndarray
     valid_bits: int
@@ -144,6 +186,17 @@ class Figures:
     ones_fraction: float
     wake_us: float
     wake_found: bool
+
+
+@dataclass
+class Misread:
+    """A decided cell that read against its operating point, READ - VMIDL in mV."""
+
+    row: int
+    column: int
+    precharge_mv: float
+    strobe_mv: float
+    settled: bool
 
 
 # Edges and sampling
@@ -210,37 +263,44 @@ def capture_edges(read: Read, strobes: np.ndarray) -> np.ndarray:
     return captures
 
 
+def _one_edge_a_row(name: str, edges: np.ndarray, en_rise: float, strobes: np.ndarray, row: int) -> float:
+    previous = en_rise if row == 0 else strobes[row - 1]
+    inside = edges[(edges > previous) & (edges < strobes[row])]
+    if inside.size != 1:
+        raise MeasureError(
+            f"{name} {inside.size} times between {previous:.9g} s and the strobe of row {row} "
+            f"at {strobes[row]:.9g} s, a row has one"
+        )
+    return float(inside[0])
+
+
 def precharge_edges(read: Read, en_rise: float, strobes: np.ndarray) -> np.ndarray:
     """The one falling crossing of v(pre) through vddd/2 before each row's strobe."""
     falls = crossings(read.time, read.pre, read.vddd / 2, rising=False)
-    edges = np.empty(len(strobes))
-    previous = en_rise
-    for row, strobe in enumerate(strobes):
-        inside = falls[(falls > previous) & (falls < strobe)]
-        if inside.size != 1:
-            raise MeasureError(
-                f"v(pre) falls {inside.size} times between {previous:.9g} s and the strobe of row {row} "
-                f"at {strobe:.9g} s, a row has one fall"
-            )
-        edges[row] = inside[0]
-        previous = strobe
+    return np.array([_one_edge_a_row("v(pre) falls", falls, en_rise, strobes, row) for row in range(ROWS)])
+
+
+def row_edges(read: Read, en_rise: float, strobes: np.ndarray) -> np.ndarray:
+    """The one rising crossing of ROW[r] through vddd/2 before the strobe of row r."""
+    edges = np.empty(ROWS)
+    for row in range(ROWS):
+        rises = crossings(read.time, read.rows[row], read.vddd / 2)
+        edges[row] = _one_edge_a_row(f"ROW{row} rises", rises, en_rise, strobes, row)
     return edges
 
 
 # Rows and bits
 
-def node_samples(read: Read, strobes: np.ndarray, precharge_falls: np.ndarray) -> dict[str, np.ndarray]:
-    """VPRE 10 ns before each PRE fall, every other node 10 ns before each strobe edge."""
-    at_strobe = np.asarray(strobes) - SAMPLE_LEAD
-    at_precharge = np.asarray(precharge_falls) - SAMPLE_LEAD
-    return {name: sample(read.time, wave, at_precharge if name == "vpre" else at_strobe)
-            for name, wave in read.nodes.items()}
+def rail_samples(read: Read, strobes: np.ndarray) -> dict[str, np.ndarray]:
+    """Each rail of the median rule 10 ns before each strobe edge."""
+    at = np.asarray(strobes) - SAMPLE_LEAD
+    return {label: sample(read.time, read.nodes[label], at) for label in RAIL_LABELS}
 
 
 def settled_rows(samples: Mapping[str, np.ndarray]) -> np.ndarray:
-    """Rows whose every node sample lies within 1% of the median of that node over rows 8 to 15."""
+    """Rows whose every rail sample lies within 1% of the median of that rail over rows 8 to 15."""
     if not samples:
-        raise MeasureError("no node samples to judge settling by")
+        raise MeasureError("no rail samples to judge settling by")
     settled = np.ones(ROWS, dtype=bool)
     for name, values in samples.items():
         values = np.asarray(values, dtype=float)
@@ -251,13 +311,37 @@ def settled_rows(samples: Mapping[str, np.ndarray]) -> np.ndarray:
     return settled
 
 
-def precharged_rows(vpre, vmid) -> np.ndarray:
-    """Rows whose VPRE lies within 2 mV of VMID, both sampled before PRE falls."""
-    vpre = np.asarray(vpre, dtype=float)
-    vmid = np.asarray(vmid, dtype=float)
-    if vpre.shape != (ROWS,) or vmid.shape != (ROWS,):
-        raise MeasureError(f"VPRE and VMID need {ROWS} samples each, got {vpre.size} and {vmid.size}")
-    return np.abs(vpre - vmid) <= PRECHARGE_WINDOW
+def read_differences(read: Read, at: np.ndarray) -> np.ndarray:
+    """READ minus VMIDL of every column at one instant a row, volts [row, column]."""
+    at = np.asarray(at, dtype=float)
+    return np.column_stack([sample(read.time, read.read_lines[column] - read.references[column], at)
+                            for column in range(COLUMNS)])
+
+
+def precharged_bits(precharge_error: np.ndarray, op_stage3=None, op_vmid: float | None = None,
+                    marginal=None) -> np.ndarray:
+    """Bits whose READ lay no more than 1 mV from VMIDL against their cell as PRE fell.
+
+    The sample is taken at the instant v(pre) falls through vddd/2. The macro's
+    drivers delay PRE on its way to the latches, so the switches still conduct
+    then, and the sample holds the level that they leave, before their charge
+    injection.
+
+    The row is on through the precharge, so a decided cell already pulls READ
+    through the switch's resistance, by a few mV at tt for a strong cell. That
+    part leans the way the cell reads and is not an error, so only a difference
+    against the cell's operating point is judged. A marginal cell, or a read
+    with no operating point, is judged on the magnitude.
+    """
+    error = _cell_array("READ - VMIDL", precharge_error)
+    against = np.abs(error)
+    if op_stage3 is not None:
+        if op_vmid is None or marginal is None:
+            raise MeasureError("the precharge check needs op_stage3, op_vmid and the marginal cells")
+        side = np.where(_cell_array("op_stage3", op_stage3) > op_vmid, 1.0, -1.0)
+        decided = ~np.asarray(marginal, dtype=bool)
+        against = np.where(decided, -side * error, against)
+    return against <= PRECHARGE_WINDOW
 
 
 def bit_levels(read: Read, captures: np.ndarray) -> np.ndarray:
@@ -288,21 +372,67 @@ def _cell_array(name: str, values) -> np.ndarray:
     return array
 
 
+def _column_rails(vvdd) -> np.ndarray:
+    array = np.asarray(vvdd, dtype=float)
+    if array.shape != (COLUMNS,) or not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise MeasureError(f"VVDD needs {COLUMNS} positive finite values, one a column, got shape {array.shape}")
+    return array[np.newaxis, :]
+
+
+def _positive(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
 def stage1_offsets(vm1, v2, gain: float) -> np.ndarray:
     """VM1 minus the stage-2 trip point, (VM1 - V2) / (1 + A), volts [row, column].
 
     Stage 2 inverts around its own trip point VM2, so V2 = VM2 - A (VM1 - VM2).
     """
-    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
-        raise MeasureError(f"stage gain must be a positive number, got {gain!r}")
+    gain = _positive("stage gain", gain)
     return (_cell_array("VM1", vm1) - _cell_array("V2", v2)) / (1 + gain)
 
 
-def marginal_cells(offsets, noise: float) -> np.ndarray:
-    """Cells whose stage-1 offset is smaller than three times the input-referred noise."""
-    if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not math.isfinite(noise) or noise <= 0:
-        raise MeasureError(f"cell noise must be a positive number, got {noise!r}")
-    return np.abs(_cell_array("stage-1 offsets", offsets)) < MARGINAL_SIGMAS * noise
+# Stage 3 is linear while its output lies more than 10% of VVDD from either
+# rail, the bound that the key model uses (model.RAIL_FRACTION). Closer to a
+# rail the device on that side leaves saturation and the gain collapses. A unit
+# pair at tt on a 0.56 V rail (hand run, no mismatch) keeps 0.44 to 0.54 of its
+# trip-point gain at 10% and 0.16 at 5%, so V3 there shows that the cell
+# decided, not by how much.
+
+def stage3_linear(v3, vvdd) -> np.ndarray:
+    """Cells whose stage-3 output lies in the linear range of stage 3, [row, column]."""
+    # Import the model here, because it takes the array size from this module
+    from akaveil import model
+
+    v3 = _cell_array("V3", v3)
+    rails = _column_rails(vvdd)
+    return (v3 > model.RAIL_FRACTION * rails) & (v3 < (1 - model.RAIL_FRACTION) * rails)
+
+
+def cell_margins(vm1, v2, v3, vmid: float, vvdd, gain: float) -> np.ndarray:
+    """Each cell's distance from its decision referred to stage 1, volts [row, column].
+
+    Where V3 lies in the linear range the decision is referred through stage 3
+    as the key model refers it, (V3 - VMID) / A^2, so that a stage-3 trip
+    point that cancels the stage-1 offset counts. Elsewhere it is the stage-1
+    offset alone, because a rail says nothing of the margin.
+    """
+    from akaveil import model
+
+    offsets = stage1_offsets(vm1, v2, gain)
+    if isinstance(vmid, bool) or not isinstance(vmid, (int, float)) or not math.isfinite(vmid):
+        raise MeasureError(f"VMID must be a finite number, got {vmid!r}")
+    linear = stage3_linear(v3, vvdd)
+    referred = model.decision_margin(vm1, v2, v3, vmid, _column_rails(vvdd), gain)
+    return np.where(linear, referred, offsets)
+
+
+def marginal_cells(margins, noise: float) -> np.ndarray:
+    """Cells whose margin is smaller than three times the input-referred noise."""
+    noise = _positive("cell noise", noise)
+    return np.abs(_cell_array("cell margins", margins)) < MARGINAL_SIGMAS * noise
 
 
 def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = None, marginal=None) -> np.ndarray:
@@ -325,6 +455,33 @@ def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = Non
     if marginal.shape != (ROWS, COLUMNS) or marginal.dtype != bool:
         raise MeasureError(f"marginal cells must be a boolean array of shape {(ROWS, COLUMNS)}")
     return marginal | (values == (stage3 > op_vmid))
+
+
+def settled_cells(read: Read, row_rises: np.ndarray, op_stage3=None, op_vmid: float | None = None) -> np.ndarray:
+    """Cells whose V3 lay on their operating point's side of VMID 10 ns before their row rose, [row, column].
+
+    VMID is the transient's own at the same instant. With no operating point
+    every cell counts as settled.
+    """
+    if op_stage3 is None or op_vmid is None:
+        return np.ones((ROWS, COLUMNS), dtype=bool)
+    stage3 = _cell_array("op_stage3", op_stage3)
+    at = np.asarray(row_rises, dtype=float) - ROW_LEAD
+    early = np.array([[sample(read.time, read.stage3[row, column], at[row]) for column in range(COLUMNS)]
+                      for row in range(ROWS)])
+    vmid = sample(read.time, read.nodes["vmid"], at)
+    return (early > vmid[:, np.newaxis]) == (stage3 > op_vmid)
+
+
+def misreads(figures: Figures) -> list[Misread]:
+    """Bits of decided cells that read against their operating point, row by row."""
+    return [
+        Misread(row=int(row), column=int(column),
+                precharge_mv=1e3 * float(figures.precharge_error[row, column]),
+                strobe_mv=1e3 * float(figures.strobe_difference[row, column]),
+                settled=bool(figures.cell_settled[row, column]))
+        for row, column in zip(*np.nonzero(~figures.op_agrees))
+    ]
 
 
 # Forward bias
@@ -377,16 +534,18 @@ def evaluate(read: Read, op_stage3=None, op_vmid: float | None = None, marginal=
     strobes = strobe_edges(read)
     captures = capture_edges(read, strobes)
     precharge_falls = precharge_edges(read, en_rise, strobes)
+    row_rises = row_edges(read, en_rise, strobes)
 
-    # Judge rows, bits and the operating point
-    samples = node_samples(read, strobes, precharge_falls)
-    precharge_vmid = sample(read.time, read.nodes["vmid"], precharge_falls - SAMPLE_LEAD)
-    settled = settled_rows(samples) & precharged_rows(samples["vpre"], precharge_vmid)
+    # Judge the rails, the precharge and the bits
+    samples = rail_samples(read, strobes)
+    settled = settled_rows(samples)
+    precharge_error = read_differences(read, precharge_falls)
+    precharged = precharged_bits(precharge_error, op_stage3, op_vmid, marginal)
     volts = bit_levels(read, captures)
     values = bit_values(volts, read.vddd)
     rail = full_rail(volts, read.vddd)
     agrees = op_agreement(values, op_stage3, op_vmid, marginal)
-    valid = settled[:, None] & rail & agrees
+    valid = settled[:, None] & precharged & rail & agrees
 
     # Take the forward bias over the awake window
     vvdd = [read.nodes[f"vvdd{column}"] for column in range(COLUMNS)]
@@ -400,13 +559,18 @@ def evaluate(read: Read, op_stage3=None, op_vmid: float | None = None, marginal=
         strobes=strobes,
         captures=captures,
         precharge_falls=precharge_falls,
+        row_rises=row_rises,
         samples=samples,
-        precharge_vmid=precharge_vmid,
         settled=settled,
+        precharge_error=precharge_error,
+        strobe_difference=read_differences(read, strobes - STROBE_LEAD),
+        precharged=precharged,
+        precharge_error_max_mv=1e3 * float(np.max(np.abs(precharge_error))),
         bit_volts=volts,
         values=values,
         full_rail=rail,
         op_agrees=agrees,
+        cell_settled=settled_cells(read, row_rises, op_stage3, op_vmid),
         marginal=np.zeros((ROWS, COLUMNS), dtype=bool) if marginal is None else np.asarray(marginal),
         valid=valid,
         valid_bits=int(np.count_nonzero(valid)),
@@ -517,10 +681,8 @@ def idle_current_na(time, current, en_fall: float) -> float:
     return abs(window_mean(time, current, start, start + IDLE_SPAN)) * 1e9
 
 
-def block_current_ua(time, currents: Sequence, sign: int, start: float, stop: float) -> float:
-    """Window mean of sign times the sum of signed device currents, uA."""
-    if sign not in (1, -1):
-        raise MeasureError(f"sign must be 1 or -1, got {sign!r}")
+def block_current_ua(time, currents: Sequence, start: float, stop: float) -> float:
+    """Window mean of the summed device currents, uA."""
     if len(currents) == 0:
         raise MeasureError("no current waveforms for the block")
     time = np.asarray(time, dtype=float)
@@ -530,7 +692,7 @@ def block_current_ua(time, currents: Sequence, sign: int, start: float, stop: fl
         if wave.shape != time.shape:
             raise MeasureError(f"current {index} has {wave.size} points, time has {time.size}")
         total += wave
-    return sign * window_mean(time, total, start, stop) * 1e6
+    return window_mean(time, total, start, stop) * 1e6
 
 
 # Die fingerprint

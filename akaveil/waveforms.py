@@ -24,17 +24,41 @@ def read_wrdata(path: str | os.PathLike) -> dict[str, np.ndarray]:
     """
     try:
         with open(path, encoding="ascii") as handle:
-            text = handle.read()
+            names, numbers, rows = _wrdata_rows(path, handle)
     except FileNotFoundError:
         raise WaveformError(f"{path}: waveform file is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise WaveformError(f"{path}: cannot read waveform file ({error})") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} data row(s), at least 2 are needed")
+    data = np.vstack(rows)
 
-    # Split header from rows
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
+    # Check time order
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        index = int(np.argmax(steps < 0)) + 1
+        raise WaveformError(
+            f"{path}:{numbers[index]}: time decreases from {time[index - 1]:.9g} to {time[index]:.9g} s"
+        )
+
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def _wrdata_rows(path, handle) -> tuple[list[str], list[int], list[np.ndarray]]:
+    """Header names, line numbers and rows of values of a wrdata file.
+
+    The file is converted line by line, because the macro transient writes
+    hundreds of vectors and its text, split whole, would hold several times
+    the memory of the data.
+    """
+    lines = ((number, line) for number, line in enumerate(handle, 1) if line.strip())
+
+    # Split the header from the rows
+    first = next(lines, None)
+    if first is None:
         raise WaveformError(f"{path}: waveform file is empty")
-    header_number, header = lines[0]
+    header_number, header = first
     names = [name.lower() for name in header.split()]
     if names[0] != "time":
         raise WaveformError(
@@ -44,44 +68,28 @@ def read_wrdata(path: str | os.PathLike) -> dict[str, np.ndarray]:
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise WaveformError(f"{path}:{header_number}: vector names repeated in header: {', '.join(repeated)}")
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: {len(rows)} data row(s), at least 2 are needed")
 
-    # Check row lengths
-    fields = []
-    for number, line in rows:
-        values = line.split()
-        if len(values) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(values)} fields, header names {len(names)}")
-        fields.append(values)
-
-    # Convert, locating a bad field only on failure
-    try:
-        data = np.array(fields, dtype=float)
-    except ValueError:
-        for (number, _), values in zip(rows, fields):
-            for name, value in zip(names, values):
+    # Convert each row, locating a bad field only on failure
+    numbers, rows = [], []
+    for number, line in lines:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header names {len(names)}")
+        try:
+            values = np.array(fields, dtype=float)
+        except ValueError:
+            for name, field in zip(names, fields):
                 try:
-                    float(value)
+                    float(field)
                 except ValueError:
-                    raise WaveformError(f"{path}:{number}: {name} is not a number: {value!r}") from None
-        raise WaveformError(f"{path}: data rows cannot be converted to numbers") from None
-    bad = np.argwhere(~np.isfinite(data))
-    if bad.size:
-        row, column = bad[0]
-        raise WaveformError(f"{path}:{rows[row][0]}: {names[column]} is not finite: {fields[row][column]!r}")
-
-    # Check time order
-    time = data[:, 0]
-    steps = np.diff(time)
-    if np.any(steps < 0):
-        index = int(np.argmax(steps < 0)) + 1
-        raise WaveformError(
-            f"{path}:{rows[index][0]}: time decreases from {time[index - 1]:.9g} to {time[index]:.9g} s"
-        )
-
-    return {name: data[:, column].copy() for column, name in enumerate(names)}
+                    raise WaveformError(f"{path}:{number}: {name} is not a number: {field!r}") from None
+            raise WaveformError(f"{path}:{number}: the row cannot be converted to numbers") from None
+        bad = np.nonzero(~np.isfinite(values))[0]
+        if bad.size:
+            raise WaveformError(f"{path}:{number}: {names[bad[0]]} is not finite: {fields[bad[0]]!r}")
+        numbers.append(number)
+        rows.append(values)
+    return names, numbers, rows
 
 
 def read_op_values(text: str) -> dict[str, float]:

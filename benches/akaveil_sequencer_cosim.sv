@@ -24,18 +24,7 @@ module akaveil_sequencer_cosim #(
         .WAKE_CYCLES (WAKE_CYCLES),
         .PRE_CYCLES  (PRE_CYCLES),
         .EVAL_CYCLES (EVAL_CYCLES)
-    ) sequencer (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .column_bits (column_bits),
-        .en          (en),
-        .row         (row),
-        .pre         (pre),
-        .strobe      (strobe),
-        .key         (key),
-        .done        (done)
-    );
+    ) sequencer (.*);
 
     // Print the stored key once per read. The line opens with a newline,
     // because ngspice ends its progress lines with a bare carriage return.

@@ -27,18 +27,7 @@ module akaveil_sequencer_reset_tb #(
         .WAKE_CYCLES (WAKE_CYCLES),
         .PRE_CYCLES  (PRE_CYCLES),
         .EVAL_CYCLES (EVAL_CYCLES)
-    ) sequencer (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .column_bits (column_bits),
-        .en          (en),
-        .row         (row),
-        .pre         (pre),
-        .strobe      (strobe),
-        .key         (key),
-        .done        (done)
-    );
+    ) sequencer (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 

@@ -38,18 +38,7 @@ module akaveil_sequencer_tb #(
         .WAKE_CYCLES (WAKE_CYCLES),
         .PRE_CYCLES  (PRE_CYCLES),
         .EVAL_CYCLES (EVAL_CYCLES)
-    ) sequencer (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .column_bits (column_bits),
-        .en          (en),
-        .row         (row),
-        .pre         (pre),
-        .strobe      (strobe),
-        .key         (key),
-        .done        (done)
-    );
+    ) sequencer (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -131,7 +120,7 @@ module akaveil_sequencer_tb #(
                 slot = scan - r * ROW_CYCLES;
                 expected_pre    = slot <= PRE_CYCLES;
                 expected_strobe = slot == ROW_CYCLES - 1;
-                if (slot > PRE_CYCLES && slot < ROW_CYCLES) begin
+                if (slot < ROW_CYCLES) begin
                     expected_row = 16'(1) << r;
                 end
             end

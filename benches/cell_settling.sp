@@ -9,7 +9,7 @@ ven en 0 {vdd}
 
 * bias awake from the start
 xref vdda 0 en vbp loop loop akaveil_reference
-xbias vdda 0 en vbp vbias vmid vpre vbleed vnw akaveil_bias
+xbias vdda 0 en vbp vbias vmid vbleed vnw akaveil_bias
 
 * switch the column header on at 200 ns through the driver's resistance
 venb enb_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)

@@ -11,11 +11,15 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from akaveil.timing import PARAMETERS, sequencer_defaults  # noqa: E402
+
 RTL = "rtl/akaveil_sequencer.sv"
 
 # WAKE_CYCLES, PRE_CYCLES and EVAL_CYCLES of each run, the design's own first
 PARAMETER_SETS = [
-    (37, 3, 8),
+    tuple(sequencer_defaults(ROOT / RTL)[name] for name in PARAMETERS),
     (5, 1, 2),
     (1, 2, 1),
     (0, 4, 13),
@@ -73,7 +77,7 @@ def run_testbench(folder, testbench, prefix, parameters):
 
     # Compile with the parameters set on the testbench
     command = ["iverilog", "-g2012"]
-    for parameter, value in zip(("WAKE_CYCLES", "PRE_CYCLES", "EVAL_CYCLES"), parameters):
+    for parameter, value in zip(PARAMETERS, parameters):
         command.append(f"-P{testbench}.{parameter}={value}")
     command += ["-o", str(vvp), RTL, f"benches/{testbench}.sv"]
     run_tool(command, folder / f"{name}.compile.log", f"iverilog on {testbench}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, and a review of the first circuit and of the changed plan added C1 to C12. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, a review of the first circuit and of the changed plan added C1 to C12, and a review of the drawn column's read added D1 to D7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -163,4 +163,45 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - One supply run with every native at 0.5 um bounds the figure (see the note on the native follower), and the datasheet is to give both.
      - supply run with 0.5 um natives, recorded in the note on the native follower
      - covered
-
+   * - D1
+     - The drawn latch couples READ to its strobe inverter's output by 2.6 fF and VMIDL not at all, so every strobe pulls READ about 60 mV below VMIDL and weak 1 cells read 0.
+     - serious
+     - The READ bus runs between VSS shields with the VMIDL link beside it, clear of every clocked link, and the input tracks lie beyond the clock stubs. READ and VMIDL must couple to every net that moves at a PRE, ROW or STROBE edge within 0.1 fF of each other.
+     - layout/check_coupling.py in make layout, read_kick stretch rows of the read bench, valid_bits and wake_time rows
+     - covered
+   * - D2
+     - V2 is the slow node of the cell, and the settling budget watched VM1.
+     - serious
+     - The settling bench is to measure V2 and V3, and the means are tried in order (wake without overshoot, NMOS forward bias, an equalizing switch, one stage-3 pair).
+     - wake_time and flipped_bits rows at ss_cold, and the macro bench's count of unsettled misreads
+     - open
+   * - D3
+     - The precharge level depends on the previous row, because the READ lines share their charge with VPRE, and VPRE sat up to 9.9 mV below VMID.
+     - moderate
+     - VMIDL is precharged from VMID together with READ through a matched switch, and floats with it. VPRE and its bank are gone. ROW rises with PRE, so the row edge falls inside the precharge.
+     - read bench (READ - VMIDL as PRE falls in every row), valid_bits rows
+     - covered
+   * - D4
+     - A weak cell pulls READ too slowly for the read window with one stage-3 pair.
+     - serious
+     - Stage 3 keeps two pairs. The window is judged on the read bench from two cells forced by threshold shifts, one at three times its noise and one of 3 mV against a stage-3 trip point 10 mV away.
+     - forced_margin row of the read bench at ss_cold, CPU time of the macro bench in the simulation-time note
+     - covered
+   * - D5
+     - With a sampled reference, the rule that VPRE lies within 2 mV of VMID judges nothing that the latch sees.
+     - serious
+     - A bit is invalid when READ lies more than 1 mV from VMIDL against its cell's operating point as PRE falls. VMID leaves the 1% median rule, which keeps VBP, VBIAS, VNW and every VVDD.
+     - tests/test_measure.py (disturbed midpoint, 0.9 and 1.1 mV in both signs, judged against the cell)
+     - covered
+   * - D6
+     - The marginal rule ignores the stage-3 trip point, so a cell whose stage 3 cancels its stage-1 offset counts as decided.
+     - moderate
+     - Where the operating point's V3 lies more than 10% of VVDD from both rails, the margin is referred through stage 3 as (V3 - VMID)/A^2.
+     - tests/test_measure.py (cancelling stage-3 trip points with V3 linear and on a rail)
+     - covered
+   * - D7
+     - The latch fault reruns the 20-minute macro bench twice in CI.
+     - serious
+     - The swapped latch inputs are caught by read_misreads on the short read bench.
+     - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run
+     - covered

@@ -714,10 +714,11 @@ proc draw_cell {name devices dummy} {
 # Latch rows: the input pair is split in two fingers each, ABBA, with a dummy
 # at each end
 #
-# The first row holds only the precharge and isolation devices, so that VPRE
-# and VMID share a channel with no clocked net. READ and VPRE sit on the side
-# of it away from VMIDL, with VSS between VPRE and VMID. The isolation device
-# is swapped so that VMIDL leaves on the right, towards its link.
+# The first row holds only the two precharge switches, mirrored about the
+# axis, so that VMID, READ and VMIDL share a channel with no clocked net. In the
+# pair's gate channel READ and VMIDL lie farthest from the devices, each
+# between VDDA shields, so that the clock stubs of xckp and xtail end before
+# them and both inputs cross the same tracks and links.
 #
 # The other rows are mirrored about the axis between xcn1 and xcn2: the OP
 # half on the left, the ON half on the right. OP and ON, and P1 and P2, share
@@ -737,12 +738,12 @@ proc latch_rows {devices} {
     set dummy [dict create name xpairdummy model [dict get $in1 model] w $finger_w l [dict get $in1 l] nets {VDDA VDDA VDDA VDDA}]
     set pair [list [dict replace $dummy name xdl] $finger(xin1a) $finger(xin2a) $finger(xin2b) $finger(xin1b) [dict replace $dummy name xdr]]
     return [list \
-        [dict create kind n devices [pick $devices {xpre xiso}] pitch 0 tap VSS flip xiso \
-            sd {VMIDL VMID VSS VPRE READ}] \
+        [dict create kind n devices [pick $devices {xpre xprel}] pitch 0 tap VSS axis {xpre xprel} \
+            sd {VMIDL VSS VMID VSS READ}] \
         [dict create kind n devices [pick $devices {xckn xq5 xq6 xq4 xr3 xr1 xcn1 xcn2 xr2 xr4 xb3 xb4 xon}] pitch 0 tap VSS \
             axis {xcn1 xcn2} sd {CKB|BIT Q|QB VSS P1|P2 OP|ON} gate {VSS OP ON VSS CKB STROBE EN_B Q QB}] \
         [dict create kind p devices [concat [pick $devices {xckp xtail}] $pair] pitch 0 tap VDDA \
-            axis {xin2a xin2b} sd {P1 VDDA P2 TAIL CKB} gate {STROBE CKB VDDA READ VMIDL}] \
+            axis {xin2a xin2b} sd {P1 VDDA P2 TAIL CKB} gate {VDDA READ VDDA VMIDL VDDA VDDA STROBE CKB VDDA}] \
         [dict create kind p devices [pick $devices {xq3 xq2 xq1 xcp1 xcp2 xb1 xb2 xop}] pitch 0 tap VDDA \
             axis {xcp1 xcp2} sd {P1|P2 OP|ON VDDA Q1|B1 Q2|BIT Q|QB} gate {VDDA OP ON VDDA EN_B Q QB}]]
 }
@@ -773,7 +774,20 @@ set buses {VSS VVDD VNW VDDA EN_B READ}
 set right_buses {VSS VVDD VNW VDDA EN_B}
 
 # Plan the latch and follower, then size the column
-lassign [plan_block [latch_rows $latch_devices] 0] latch_plan latch_width latch_axis
+#
+# The latch's devices start right of the READ bus, the VMIDL link and their
+# shields, so that no latch track but READ's, VMIDL's and a VSS tie reaches
+# under them.
+set grid(latch_margin) 4.8
+proc with_latch_margin {script} {
+    global grid
+    set saved $grid(margin)
+    set grid(margin) $grid(latch_margin)
+    set result [uplevel 1 $script]
+    set grid(margin) $saved
+    return $result
+}
+lassign [with_latch_margin {plan_block [latch_rows $latch_devices] 0}] latch_plan latch_width latch_axis
 lassign [plan_block [follower_rows $follower_devices] 0] follower_plan follower_width
 set cell_width [expr {$grid(margin) + 6 * $grid(cell_pitch) + 1.2}]
 set device_width [expr {max($cell_width, $latch_width, $follower_width, 17.0)}]
@@ -788,12 +802,24 @@ set width [expr {$bus_x0 + [llength $right_buses] * $grid(bus_pitch)}]
 puts "column width $width um"
 
 # Draw the block cells
-proc block_cell {name plan shared width link_start {places {}}} {
-    global marks buses
+#
+# A shield is a metal-3 line on VSS over the whole block, tied at the lowest
+# VSS track, which runs out to it.
+proc block_cell {name plan shared width link_start {places {}} {shields {}}} {
+    global marks buses grid
     array unset marks
     load $name
     lassign [draw_block $plan $shared $width] tracks height
     set links [draw_links $tracks $buses $link_start $places]
+    if {[llength $shields] > 0} {
+        set tie [track_of [lsort -index 1 -real $tracks] VSS]
+        set half [expr {$grid(link_width) / 2}]
+        foreach x $shields {
+            rect m3 [expr {$x - $half}] [expr {$tie - 0.25}] [expr {$x + $half}] $height
+            via2_at $x $tie
+            mark VSS $tie $x
+        }
+    }
     finish_tracks $tracks
     return [list $tracks $height $links]
 }
@@ -811,19 +837,21 @@ set mirror(reach) [expr {1.5 * $grid(link_pitch) + 0.45}]
 # Shields reach just past the outer gates on OP and ON (xq4, xb3)
 set mirror(shield) 5.6
 
-# Set the pair links about the axis, and the outer links in mirrored pairs
-# clear of the READ bus
+# Set the pair links about the axis, VMIDL three pitches right of the READ bus
+# between VSS shields, and the outer links in mirrored pairs beyond them
 set places [dict create \
     P1 [expr {$latch_axis - 1.5 * $grid(link_pitch)}] OP [expr {$latch_axis - 0.5 * $grid(link_pitch)}] \
-    ON [expr {$latch_axis + 0.5 * $grid(link_pitch)}] P2 [expr {$latch_axis + 1.5 * $grid(link_pitch)}]]
+    ON [expr {$latch_axis + 0.5 * $grid(link_pitch)}] P2 [expr {$latch_axis + 1.5 * $grid(link_pitch)}] \
+    VMIDL [expr {$bus_x(READ) + 3 * $grid(link_pitch)}]]
+set shields [list [expr {$bus_x(READ) + 1.5 * $grid(link_pitch)}] [expr {$bus_x(READ) + 4.5 * $grid(link_pitch)}]]
 set index 0
-foreach left {CKB STROBE Q} right {BIT QB VMIDL} {
-    set x [expr {$bus_x(READ) + ($index + 1) * $grid(link_pitch)}]
+foreach left {CKB STROBE Q} right {BIT QB -} {
+    set x [expr {$bus_x(READ) + ($index + 6) * $grid(link_pitch)}]
     dict set places $left $x
-    dict set places $right [expr {2 * $latch_axis - $x}]
+    if {$right ne "-"} { dict set places $right [expr {2 * $latch_axis - $x}] }
     incr index
 }
-lassign [block_cell akaveil_latch $latch_plan 0 $width $bus_x(READ) $places] latch_tracks latch_height latch_links
+lassign [with_latch_margin {block_cell akaveil_latch $latch_plan 0 $width $bus_x(READ) $places $shields}] latch_tracks latch_height latch_links
 set latch_marks [array get marks]
 array unset mirror
 lassign [block_cell akaveil_follower $follower_plan 0 $width [expr {$grid(margin) + 0.4}]] follower_tracks follower_height follower_links
@@ -948,10 +976,13 @@ rect m4 [expr {$plate_x - 0.3}] [expr {$via_y - 0.3}] [expr {$plate_x + 0.3}] [e
 
 
 # Row lines: each enters from the left edge and ends on its own switch gate
+# The last stretch, under the READ bus, is metal 1, so that the row edge
+# couples little into READ.
 for {set row 0} {$row < 16} {incr row} {
     set line_y [expr {$cell_y($row) + $cell(row_y)}]
-    rect m2 0 [expr {$line_y - 0.15}] [expr {$cell(sw_x) + 0.13}] [expr {$line_y + 0.15}]
-    via1_at $cell(sw_x) $line_y h
+    rect m2 0 [expr {$line_y - 0.15}] 0.76 [expr {$line_y + 0.15}]
+    via1_at 0.6 $line_y h
+    rect m1 0.44 [expr {$line_y - 0.085}] [expr {$cell(sw_x) + 0.13}] [expr {$line_y + 0.085}]
 }
 
 # Port labels on metal in the top cell
@@ -971,7 +1002,7 @@ proc track_label {net tracks mark_list base} {
 for {set row 0} {$row < 16} {incr row} {
     port_label $row_line($row) m2 0.15 [expr {$cell_y($row) + $cell(row_y)}]
 }
-foreach net {PRE STROBE VPRE VMID BIT} {
+foreach net {PRE STROBE VMID BIT} {
     track_label $net $latch_tracks $latch_marks $latch_y
 }
 foreach net {VBIAS VBLEED} {

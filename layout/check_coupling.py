@@ -15,11 +15,15 @@ LIMITS = {
     "node_total": 4.0,
     "vm1_v2_match": 0.10,
     "bias_to_latch": 0.3,
-    "vpre_to_read": 0.5,
+    "input_balance": 0.1,
     "read_total": 40.0,
     "latch_pair_match": 0.03,
 }
 LATCH_PAIRS = (("xlatch_op", "xlatch_on"), ("xlatch_p1", "xlatch_p2"))
+
+# Nets that move at a PRE, ROW or STROBE edge, which READ and VMIDL must see alike
+EDGE_NETS = (["xlatch_" + name for name in ("ckb", "tail", "p1", "p2", "op", "on", "q", "qb")]
+             + ["STROBE", "PRE"] + [f"ROW{row}" for row in range(CELLS)])
 
 # Typical MIM capacitance of the kit's cap_mim_m3_1 model
 MIM_AREA = 2.0
@@ -117,19 +121,30 @@ def main(path):
           f" {worst[3]:>8.3f} {worst[4]:>7.3f} {worst[5]:>7.3f} {worst[6]:>8.3f} {worst[7]:>7.3f} {worst['match']:>6.1%}")
 
     # Latch figures
-    print(f"latch: coupling of VMID and VPRE to clocked nodes (limit {LIMITS['bias_to_latch']} fF)")
-    for bias in ("VMID", "VPRE"):
-        for node in LATCH_NODES:
-            value = between(coupling, bias, node)
-            flag = judge(f"{bias} to {node}", value, LIMITS["bias_to_latch"])
-            print(f"  {bias:>4} {node:<14} {value:7.3f}{flag}")
-    for node in ("read", "xlatch_vmidl"):
-        value = between(coupling, "VPRE", node)
-        flag = judge(f"VPRE to {node}", value, LIMITS["vpre_to_read"])
-        print(f"  VPRE {node:<14} {value:7.3f}   (limit {LIMITS['vpre_to_read']} fF){flag}")
+    print(f"latch: coupling of VMID to clocked nodes (limit {LIMITS['bias_to_latch']} fF)")
+    for node in LATCH_NODES:
+        value = between(coupling, "VMID", node)
+        flag = judge(f"VMID to {node}", value, LIMITS["bias_to_latch"])
+        print(f"  VMID {node:<14} {value:7.3f}{flag}")
     read_total = total(coupling, "read")
     flag = judge("read total", read_total, LIMITS["read_total"])
     print(f"  read total          {read_total:7.3f}   (limit {LIMITS['read_total']} fF){flag}")
+
+    # Latch inputs against every edge
+    print(f"latch: coupling of READ and VMIDL to every net that moves at an edge "
+          f"(fF; limit {LIMITS['input_balance']} fF apart)")
+    worst_balance = 0.0
+    for node in EDGE_NETS:
+        read_value = between(coupling, "read", node)
+        vmidl_value = between(coupling, "xlatch_vmidl", node)
+        balance = read_value - vmidl_value
+        worst_balance = max(worst_balance, abs(balance))
+        flag = ""
+        if abs(balance) > LIMITS["input_balance"]:
+            misses.append(f"READ and VMIDL coupling to {node} differ by {balance:+.3f} fF")
+            flag = "  MISS"
+        print(f"  {node:<14} read {read_value:7.3f}  vmidl {vmidl_value:7.3f}  {balance:+7.3f}{flag}")
+    print(f"  worst difference    {worst_balance:7.3f}")
 
     # Latch pair totals
     print(f"latch: totals of the regenerative pairs (fF; limit {LIMITS['latch_pair_match']:.0%} apart)")

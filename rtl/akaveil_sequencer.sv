@@ -21,7 +21,7 @@ module akaveil_sequencer #(
 
     localparam int WAIT_BITS = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES) : 1;
 
-    // Row phases: PRE_CYCLES of precharge, EVAL_CYCLES of evaluation, strobe, capture
+    // Row phases: precharge, evaluation, strobe, capture
     localparam int STROBE_PHASE = PRE_CYCLES + EVAL_CYCLES;
     localparam int CAPTURE_PHASE = STROBE_PHASE + 1;
     localparam int PHASE_BITS = $clog2(CAPTURE_PHASE + 1);
@@ -54,7 +54,7 @@ module akaveil_sequencer #(
             case (state)
                 IDLE: begin
                     if (start) begin
-                        // Hold READ at VPRE through the wait, so that row 0 starts from the midpoint
+                        // Keep PRE high through the wait, so that row 0 starts from charged READ and VMIDL lines
                         en        <= 1'b1;
                         pre       <= 1'b1;
                         done      <= 1'b0;
@@ -81,14 +81,16 @@ module akaveil_sequencer #(
                 SCAN: begin
                     phase <= phase + 1'b1;
 
-                    // Precharge READ with the row off, so that no cell pulls on VPRE
+                    // Select the row during the precharge
+                    // The precharge absorbs the row switch's kick and the
+                    // charge of the cell's stage-3 node on both latch inputs.
                     if (phase == '0) begin
                         pre <= 1'b1;
+                        row <= 16'(1) << row_index;
                     end
 
                     if (phase == PHASE_BITS'(PRE_CYCLES)) begin
                         pre <= 1'b0;
-                        row <= 16'(1) << row_index;
                     end
 
                     if (phase == PHASE_BITS'(STROBE_PHASE)) begin

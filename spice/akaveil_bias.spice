@@ -1,5 +1,5 @@
 * akaveil_bias
-.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VPRE VBLEED VNW
+.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VBLEED VNW
 
 * enable inverter
 xeinp EN_B EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -142,6 +142,8 @@ xfrep7_5 FREP7_4 VBIAS VREP VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad
 xsrep7 VREP VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VMID, trip point of 40 inverters of 24 unit pairs, PMOS in VNW
+* Every latch precharges READ and its own reference VMIDL from here, so an
+* error of VMID at the end of the precharge is common to both latch inputs.
 xnvmid0 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid0 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xnvmid1 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
@@ -222,93 +224,8 @@ xnvmid38 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as
 xpvmid38 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xnvmid39 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid39 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-* about 1 pF against the latches' kickback
+* about 1 pF against the charge of 16 read lines at each precharge
 xcmid VMID VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-
-* VPRE, identical bank on the same rail, so that VPRE - VMID is bank mismatch only
-xnvpre0 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre0 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre1 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre1 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre2 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre2 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre3 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre3 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre4 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre4 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre5 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre5 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre6 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre6 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre7 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre7 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre8 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre8 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre9 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre9 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre10 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre10 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre11 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre11 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre12 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre12 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre13 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre13 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre14 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre14 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre15 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre15 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre16 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre16 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre17 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre17 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre18 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre18 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre19 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre19 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre20 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre20 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre21 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre21 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre22 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre22 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre23 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre23 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre24 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre24 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre25 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre25 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre26 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre26 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre27 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre27 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre28 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre28 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre29 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre29 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre30 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre30 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre31 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre31 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre32 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre32 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre33 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre33 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre34 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre34 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre35 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre35 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre36 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre36 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre37 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre37 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre38 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre38 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvpre39 VPRE VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xpvpre39 VPRE VPRE VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-* about 1 pF against the read lines' charge, as on VMID, so that the two
-* rails settle together at wake
-xcpre VPRE VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * VNW target, trip point of a small bank whose own PMOS sit in VNW
 xnvt0 VT VT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45
@@ -329,7 +246,6 @@ xsnw3 VNW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd
 xoff0 VBIAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff1 VBLEED EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff2 VMID EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff3 VPRE EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff4 VREP EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff5 VT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff6 VNW EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
 * akaveil_column
-.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VPRE VNW ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 PRE STROBE BIT
+.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VNW ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 PRE STROBE BIT
 
 xfollower VDDA VSS EN_B VBIAS VBLEED VVDD akaveil_follower
 
@@ -20,7 +20,7 @@ xcell13 VVDD VSS VNW ROW13 READ akaveil_cell
 xcell14 VVDD VSS VNW ROW14 READ akaveil_cell
 xcell15 VVDD VSS VNW ROW15 READ akaveil_cell
 
-xlatch VDDA VSS EN_B PRE STROBE VPRE READ VMID BIT akaveil_latch
+xlatch VDDA VSS EN_B PRE STROBE VMID READ BIT akaveil_latch
 
 * VVDD decoupling, 500 fF, so that the dip of a rising READ recovers within a row
 xdecap VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

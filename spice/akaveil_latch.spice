@@ -1,19 +1,18 @@
 * akaveil_latch
-.subckt akaveil_latch VDDA VSS EN_B PRE STROBE VPRE READ VMID BIT
+.subckt akaveil_latch VDDA VSS EN_B PRE STROBE VMID READ BIT
 
-* precharge READ to the midpoint
+* precharge READ and VMIDL together from the midpoint
 * Kept at minimum width. At 1.26 um the charge it leaves on READ as it opens
-* pushed weak 1 cells to 0 (ones fraction 0.43 at tt).
-xpre READ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pushed weak 1 cells to 0 (ones fraction 0.43 at tt). The matched switch
+* leaves the same charge on VMIDL, which then holds the precharge level as the
+* latch's reference through the evaluation.
+xpre READ PRE VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprel VMIDL PRE VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* local copy of VMID with the load of READ
-* The strobe kicks both inputs through the same gate capacitance. A local node
-* that matches READ in capacitance takes the same kick, so the kick is common
-* mode. The long channel isolates it from VMID for the few ns of a decision.
-xiso VMIDL VDDA VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 3.95 um square, about 34 fF. With the VMIDL wiring it matches the drawn READ
-* line, 36 fF of wiring and 8 fF of row-switch drains.
-xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+* VMIDL capacitance, so that an edge kicks both inputs by the same voltage
+* Sized with the VMIDL wiring to the drawn READ line, its wiring and the
+* drains of its 16 row switches.
+xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * strobe inverter
 * PMOS of 0.35 um or more, because 0.15 um leaks 29 nA per um at ff_hot

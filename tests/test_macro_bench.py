@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akaveil import enrolment, macro_bench, measure, model
-from test_measure import known_key, synthetic_read
+from akaveil import enrolment, macro_bench, measure, model, timing
+from test_measure import known_key, precharge_falls, row_rises, synthetic_read, waves_of
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -19,12 +19,14 @@ xodd VDDA EN X VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 xrev VDDA EN X VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1 RS VSS VSS sky130_fd_pr__res_high_po_0p35 l=48
 .ends akaveil_reference
-.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VPRE VBLEED VNW
+.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VBLEED VNW
 xn1 VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends akaveil_bias
-.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VPRE VNW ROW0 PRE STROBE BIT
+.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VNW ROW0 PRE STROBE BIT
 X0 xcell0_v3 ROW0 read VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X7 xlatch_q1 EN_B xlatch_q2 VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X8 read PRE VMID VSS sky130_fd_pr__nfet_01v8 ad=0.122 pd=1.42 as=0.122 ps=1.42 w=0.42 l=0.15
+X9 xlatch_vmidl PRE VMID VSS sky130_fd_pr__nfet_01v8 ad=0.122 pd=1.42 as=0.122 ps=1.42 w=0.42 l=0.15
 X61 VDDA EN_B xfollower_drain VDDA sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
 X90 xcell0_v2 xcell0_vm1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
 X162 VSS VBLEED vvdd VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
@@ -38,28 +40,41 @@ xhd DRAIN EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xnat1 DRAIN VBIAS VVDD VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbl VVDD VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends akaveil_follower
-.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VPRE VNW ROW0 PRE STROBE BIT
+.subckt akaveil_column VDDA VSS EN_B VBIAS VBLEED VMID VNW ROW0 PRE STROBE BIT
 xfollower VDDA VSS EN_B VBIAS VBLEED VVDD akaveil_follower
 xcell0 VVDD VSS VNW ROW0 READ akaveil_cell
+xlatch VDDA VSS EN_B PRE STROBE VMID READ BIT akaveil_latch
 .ends akaveil_column
 """
 
+# The same netlist with a bias device on VDDA, for the block split
+SUPPLIED = NETLIST.replace("xn1 VBIAS VBIAS VSS VSS", "xn1 VDDA VBIAS VSS VSS")
 
-@pytest.fixture(autouse=True)
-def drawn_column():
-    macro_bench.use_netlist(NETLIST)
-    yield
-    macro_bench.use_netlist(NETLIST)
+DRAWN = macro_bench.column_naming(NETLIST)
+SCHEMATIC_NAMING = macro_bench.column_naming(SCHEMATIC)
 
 
-def test_supply_devices_and_signs():
-    print("devices on VDDA, each with sign +1, a PMOS named drain-first on VDDA too")
+@pytest.fixture
+def bench_environment(monkeypatch, tmp_path):
+    """The signoff environment of a run at tt on seed 1, with the netlist in tmp_path."""
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(NETLIST)
+    environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
+    return tmp_path
+
+
+def test_supply_devices():
+    print("devices on VDDA, a PMOS named drain-first on VDDA too")
     found = macro_bench.supply_devices(NETLIST, "akaveil_reference")
     print(f"  {found}")
     assert found == [
-        ("xpdio", "sky130_fd_pr__pfet_01v8", 1),
-        ("xodd", "sky130_fd_pr__nfet_01v8", 1),
-        ("xrev", "sky130_fd_pr__pfet_01v8", 1),
+        ("xpdio", "sky130_fd_pr__pfet_01v8"),
+        ("xodd", "sky130_fd_pr__nfet_01v8"),
+        ("xrev", "sky130_fd_pr__pfet_01v8"),
     ]
 
 
@@ -80,18 +95,15 @@ def test_block_currents_split_the_supply():
         return np.where(on, amps, 0.0)
 
     waves = {"time": time}
-    headers = [(f"@h{c}", 1) for c in range(16)]
-    bleeds = [(f"@b{c}", -1) for c in range(16)]
-    for name, _ in headers:
-        waves[name] = flat(0.15e-6)
-    for name, _ in bleeds:
-        waves[name] = flat(-0.1e-6)
-    waves["@r1"] = flat(0.25e-6)
-    waves["@r2"] = flat(0.25e-6)
+    headers = [f"@h{c}" for c in range(16)]
+    bleeds = [f"@b{c}" for c in range(16)]
+    waves.update({name: flat(0.15e-6) for name in headers} | {name: flat(0.1e-6) for name in bleeds})
+    waves["@r1"] = flat(0.2e-6)
+    waves["@r2"] = flat(0.3e-6)
     waves["@g1"] = flat(1.5e-6)
     total = 0.5e-6 + 1.5e-6 + 16 * 0.15e-6 + 0.7e-6
     waves["i(vdda)"] = flat(-total)
-    blocks = {"reference": [("@r1", 1), ("@r2", 1)], "bias": [("@g1", 1)]}
+    blocks = {"reference": ["@r1", "@r2"], "bias": ["@g1"]}
 
     currents = macro_bench.block_currents(waves, headers, bleeds, blocks, 0.5e-6, 1.5e-6)
     print(f"  {currents}")
@@ -105,16 +117,19 @@ def test_block_currents_split_the_supply():
 def test_block_currents_refuse_a_missing_waveform():
     print("a device current that the transient did not save fails")
     time = np.linspace(0.0, 1e-6, 11)
-    waves = {"time": time, "i(vdda)": np.zeros_like(time)}
+    waves = {"time": time, "i(vdda)": np.zeros_like(time), "@r": np.zeros_like(time)}
     with pytest.raises(KeyError):
-        macro_bench.block_currents(waves, [("@h0", 1)], [("@b0", 1)], {"reference": [], "bias": []}, 0.0, 1e-6)
+        macro_bench.block_currents(waves, ["@h0"], ["@b0"], {"reference": ["@r"], "bias": ["@r"]}, 0.0, 1e-6)
 
 
 def test_node_names_follow_the_macro():
     print("probe names match the macro's instance names, flat in the drawn column")
-    assert macro_bench.cell_node(7, 3, "vm1") == "xmacro.xcol3.xcell7_vm1"
-    macro_bench.use_netlist(SCHEMATIC)
-    assert macro_bench.cell_node(7, 3, "vm1") == "xmacro.xcol3.xcell7.vm1"
+    assert not SCHEMATIC_NAMING.flat and DRAWN.flat
+    assert DRAWN.cell(7, 3, "vm1") == "xmacro.xcol3.xcell7_vm1"
+    assert DRAWN.vmidl(12) == "xmacro.xcol12.xlatch_vmidl"
+    assert SCHEMATIC_NAMING.cell(7, 3, "vm1") == "xmacro.xcol3.xcell7.vm1"
+    assert SCHEMATIC_NAMING.vmidl(12) == "xmacro.xcol12.xlatch.vmidl"
+    assert macro_bench.read_node(4) == "xmacro.xcol4.read"
     assert macro_bench.vvdd_node(15) == "xmacro.xcol15.vvdd"
     assert macro_bench.device_current("xmacro.xbias", "xpb1", "sky130_fd_pr__pfet_01v8") == \
         "@m.xmacro.xbias.xpb1.msky130_fd_pr__pfet_01v8[id]"
@@ -122,44 +137,89 @@ def test_node_names_follow_the_macro():
     assert measure.COLUMNS == macro_bench.COLUMNS
 
 
-def test_transient_saves_precharge_and_well():
-    print("the transient saves v(pre), v(xmacro.vnw) and every VVDD, and writes them all")
-    netlist = NETLIST.replace("xn1 VBIAS VBIAS VSS VSS", "xn1 VDDA VBIAS VSS VSS")
-    saves, headers, bleeds, blocks = macro_bench.transient_saves(netlist)
-    assert blocks["bias"] == [("@m.xmacro.xbias.xn1.msky130_fd_pr__nfet_01v8[id]", 1)]
-    for name in ["v(pre)", "v(xmacro.vnw)", "v(xmacro.vmid)", "v(xmacro.vpre)"] + \
-            [f"v(xmacro.xcol{c}.vvdd)" for c in range(16)]:
+def test_drawn_names_are_in_the_extracted_netlist():
+    print("the flat names of READ, VMIDL, V2 and V3 are nodes of the drawn column")
+    nodes = {word.lower() for line in NETLIST.splitlines() for word in line.split()[1:5]}
+    for name in (DRAWN.vmidl(0), macro_bench.read_node(0), DRAWN.cell(0, 0, "v2"), DRAWN.cell(0, 0, "v3")):
+        assert name.removeprefix("xmacro.xcol0.") in nodes, name
+
+
+def test_transient_saves_the_read_path():
+    print("the transient saves PRE, ROW, VNW, every VVDD, READ, VMIDL, V2 and V3, and writes them all")
+    saves, headers, bleeds, blocks = macro_bench.transient_saves(SUPPLIED, DRAWN)
+    assert blocks["bias"] == ["@m.xmacro.xbias.xn1.msky130_fd_pr__nfet_01v8[id]"]
+    expected = ["v(pre)", "v(row0)", "v(row15)", "v(xmacro.vnw)", "v(xmacro.vmid)", "v(xmacro.vbp)"]
+    expected += [f"v(xmacro.xcol{c}.vvdd)" for c in range(16)] + [f"v(xmacro.xcol{c}.read)" for c in range(16)]
+    expected += [f"v(xmacro.xcol{c}.xlatch_vmidl)" for c in range(16)]
+    expected += [f"v(xmacro.xcol{c}.xcell{r}_{node})" for r in range(16) for c in range(16) for node in ("v2", "v3")]
+    for name in expected:
         assert saves.count(name) == 1, name
-    assert {name for name, _ in headers + bleeds} <= set(saves)
-    assert headers[5] == ("@m.xmacro.xcol5.x61.msky130_fd_pr__pfet_01v8[id]", 1)
-    assert bleeds[5] == ("@m.xmacro.xcol5.x162.msky130_fd_pr__nfet_01v8[id]", 1)
+    assert not any("vpre" in name for name in saves)
+    assert set(headers + bleeds) <= set(saves)
+    assert headers[5] == "@m.xmacro.xcol5.x61.msky130_fd_pr__pfet_01v8[id]"
+    assert bleeds[5] == "@m.xmacro.xcol5.x162.msky130_fd_pr__nfet_01v8[id]"
     assert len(saves) == len(set(saves))
-    deck = macro_bench.transient_deck("/h.spice", "/n.spice", "sequencer.vvp", saves, "macro.txt")
+    deck = macro_bench.transient_deck("/h.spice", "/n.spice", "sequencer.vvp", saves, "macro.txt", 27.1)
     lines = deck.splitlines()
     save_line = next(line for line in lines if line.startswith("save "))
     write_line = next(line for line in lines if line.startswith("wrdata "))
     assert save_line.split()[1:] == saves
     assert write_line.split()[2:] == saves
-    assert "v(pre)" in save_line.split() and "v(xmacro.vnw)" in write_line.split()
+    assert ".tran 5n 27.1u" in lines
 
 
-def test_read_nodes_cover_the_settling_rule():
-    print("the read's node labels are exactly the labels that the settling rule needs")
-    nodes = macro_bench.read_nodes()
-    assert set(nodes) == set(measure.NODE_LABELS)
-    assert nodes["vnw"] == "v(xmacro.vnw)"
-    assert nodes["vpre"] == "v(xmacro.vpre)"
-    assert nodes["vvdd15"] == "v(xmacro.xcol15.vvdd)"
+def test_schematic_saves_name_the_latch_inside_the_column():
+    print("in the schematic column VMIDL and the cell stages sit one level down")
+    netlist = SUPPLIED.replace(".subckt akaveil_column", ".subckt akaveil_other") + SCHEMATIC
+    saves, headers, bleeds, _ = macro_bench.transient_saves(netlist, SCHEMATIC_NAMING)
+    assert "v(xmacro.xcol7.xlatch.vmidl)" in saves and "v(xmacro.xcol7.read)" in saves
+    assert "v(xmacro.xcol7.xcell2.v3)" in saves and "v(xmacro.xcol7.xcell2.v2)" in saves
+    assert headers[0] == "@m.xmacro.xcol0.xfollower.xhd.msky130_fd_pr__pfet_01v8[id]"
+
+
+def test_read_vectors_cover_the_rules():
+    print("the read's labels are exactly the rule's, and every vector it names is saved")
+    vectors = macro_bench.read_vectors(DRAWN)
+    assert set(vectors["nodes"]) == set(measure.NODE_LABELS)
+    assert vectors["nodes"]["vnw"] == "v(xmacro.vnw)"
+    assert vectors["nodes"]["vmid"] == "v(xmacro.vmid)"
+    assert vectors["nodes"]["vvdd15"] == "v(xmacro.xcol15.vvdd)"
+    assert vectors["read_lines"][3] == "v(xmacro.xcol3.read)"
+    assert vectors["references"][3] == "v(xmacro.xcol3.xlatch_vmidl)"
+    assert vectors["stage3"][9][2] == "v(xmacro.xcol2.xcell9_v3)"
+    saves, _, _, _ = macro_bench.transient_saves(SUPPLIED, DRAWN)
+    named = [*vectors["nodes"].values(), *vectors["read_lines"], *vectors["references"]]
+    named += [name for row in vectors["stage3"] for name in row] + [f"v(row{r})" for r in range(16)]
+    assert set(named) <= set(saves)
 
 
 def test_operating_point_probes_the_well():
-    print("the operating point prints VNW, every VVDD and every cell's three stages")
-    probes = macro_bench.op_probes()
+    print("the operating point prints VNW, every VVDD and every cell's three stages, and no VPRE")
+    probes = macro_bench.op_probes(DRAWN)
     assert "xmacro.vnw" in probes
-    assert len(probes) == 256 * 3 + 16 + 5
+    assert len(probes) == 256 * 3 + 16 + 4
     deck = macro_bench.op_deck("/h.spice", "/n.spice", probes)
     assert "print v(xmacro.vnw)" in deck.splitlines()
     assert "print v(xmacro.xcol9.xcell4_v2)" in deck.splitlines()
+    assert not any(word in ("vpre", "v(xmacro.vpre)") for word in deck.lower().split())
+
+
+@pytest.mark.parametrize("wake, precharge, evaluation, stop", [(37, 3, 8, 27.1), (10, 2, 5, 18.0)])
+def test_run_length_follows_the_sequencer(wake, precharge, evaluation, stop):
+    print(f"a wait of {wake} cycles and rows of {precharge} + {evaluation} + 2 cycles end the run at {stop} us")
+    parameters = {"WAKE_CYCLES": wake, "PRE_CYCLES": precharge, "EVAL_CYCLES": evaluation}
+    assert macro_bench.stop_us(parameters) == pytest.approx(stop, abs=1e-9)
+
+
+def test_sequencer_takes_the_rtl_defaults(monkeypatch, tmp_path):
+    print("the sequencer is compiled with the RTL's own parameter values")
+    calls = []
+    monkeypatch.setattr(macro_bench.subprocess, "run", lambda command, check: calls.append(command))
+    parameters = timing.sequencer_defaults()
+    macro_bench.compile_sequencer(tmp_path, parameters)
+    overrides = sorted(word for word in calls[0] if word.startswith("-P"))
+    assert overrides == sorted(f"-Pakaveil_sequencer_cosim.{name}={value}" for name, value in parameters.items())
+    assert len(overrides) == 3
 
 
 def cell_deck_text():
@@ -216,26 +276,25 @@ def test_open_cell_refuses_a_cell_it_cannot_open():
 
 
 def test_follower_devices_found_by_their_connections():
-    print("header and bleed of the drawn column and of the schematic follower, with their signs")
-    header, bleed = macro_bench.follower_devices(NETLIST)
+    print("header and bleed of the drawn column and of the schematic follower")
+    header, bleed = macro_bench.follower_devices(NETLIST, DRAWN)
     print(f"  drawn: {header}, {bleed}")
-    assert header == ("", "x61", "sky130_fd_pr__pfet_01v8", 1)
-    assert bleed == ("", "x162", "sky130_fd_pr__nfet_01v8", 1)
-    macro_bench.use_netlist(SCHEMATIC)
-    header, bleed = macro_bench.follower_devices(SCHEMATIC)
+    assert header == ("", "x61", "sky130_fd_pr__pfet_01v8")
+    assert bleed == ("", "x162", "sky130_fd_pr__nfet_01v8")
+    header, bleed = macro_bench.follower_devices(SCHEMATIC, SCHEMATIC_NAMING)
     print(f"  schematic: {header}, {bleed}")
-    assert header == (".xfollower", "xhd", "sky130_fd_pr__pfet_01v8", 1)
-    assert bleed == (".xfollower", "xbl", "sky130_fd_pr__nfet_01v8", 1)
+    assert header == (".xfollower", "xhd", "sky130_fd_pr__pfet_01v8")
+    assert bleed == (".xfollower", "xbl", "sky130_fd_pr__nfet_01v8")
 
 
 def test_follower_devices_refuse_a_column_without_them():
     print("a column with no header, no bleed or two headers fails")
     with pytest.raises(macro_bench.BenchError, match="0 headers"):
-        macro_bench.follower_devices(NETLIST.replace("X61 VDDA EN_B", "X61 VDDA EN"))
+        macro_bench.follower_devices(NETLIST.replace("X61 VDDA EN_B", "X61 VDDA EN"), DRAWN)
     with pytest.raises(macro_bench.BenchError, match="0 bleeds"):
-        macro_bench.follower_devices(NETLIST.replace("X162 VSS VBLEED vvdd", "X162 VSS VBLEED other"))
+        macro_bench.follower_devices(NETLIST.replace("X162 VSS VBLEED vvdd", "X162 VSS VBLEED other"), DRAWN)
     with pytest.raises(macro_bench.BenchError, match="2 headers"):
-        macro_bench.follower_devices(NETLIST.replace("X7 xlatch_q1 EN_B", "X7 VDDA EN_B"))
+        macro_bench.follower_devices(NETLIST.replace("X7 xlatch_q1 EN_B", "X7 VDDA EN_B"), DRAWN)
 
 
 def test_cell_results_from_a_hand_run():
@@ -306,7 +365,7 @@ def agreement_case(vvdd_step_mv, vnw_step_mv):
     """Transient and operating point that differ on VVDD of column 6 and on VNW by known steps."""
     time = np.array([0.0, 1e-6, 2e-6])
     op_values, waves = {}, {"time": time}
-    probes = [macro_bench.cell_node(r, c, "vm1") for r, c in macro_bench.FINGERPRINT_CELLS]
+    probes = [DRAWN.cell(r, c, "vm1") for r, c in macro_bench.FINGERPRINT_CELLS]
     probes += [macro_bench.vvdd_node(c) for c in range(16)] + ["xmacro.vnw"]
     for index, node in enumerate(probes):
         op_values[f"v({node})"] = 0.3 + 0.01 * index
@@ -320,8 +379,8 @@ def agreement_case(vvdd_step_mv, vnw_step_mv):
 def test_transient_agreement_covers_vnw(vvdd_step_mv, vnw_step_mv, worst):
     print(f"VVDD 6 off by {vvdd_step_mv} mV and VNW by {vnw_step_mv} mV at the sample")
     waves, op_values = agreement_case(vvdd_step_mv, vnw_step_mv)
-    assert macro_bench.transient_agreement(waves, op_values, 1e-6) == pytest.approx(worst, abs=1e-9)
-    assert macro_bench.transient_agreement(waves, op_values, 0.5e-6) == pytest.approx(worst / 2, abs=1e-9)
+    assert macro_bench.transient_agreement(waves, op_values, 1e-6, DRAWN) == pytest.approx(worst, abs=1e-9)
+    assert macro_bench.transient_agreement(waves, op_values, 0.5e-6, DRAWN) == pytest.approx(worst / 2, abs=1e-9)
 
 
 def test_transient_agreement_refuses_a_missing_node():
@@ -330,49 +389,48 @@ def test_transient_agreement_refuses_a_missing_node():
     partial = dict(waves)
     del partial["v(xmacro.vnw)"]
     with pytest.raises(macro_bench.BenchError, match="vnw"):
-        macro_bench.transient_agreement(partial, op_values, 1e-6)
+        macro_bench.transient_agreement(partial, op_values, 1e-6, DRAWN)
     del op_values["v(xmacro.vnw)"]
     with pytest.raises(macro_bench.BenchError, match="vnw"):
-        macro_bench.transient_agreement(waves, op_values, 1e-6)
+        macro_bench.transient_agreement(waves, op_values, 1e-6, DRAWN)
 
 
-def test_bench_refuses_an_enrolment_without_vnw(monkeypatch, tmp_path, capsys):
+def test_bench_refuses_an_enrolment_without_vnw(monkeypatch, bench_environment, capsys):
     print("an enrolment file from before VNW stops the bench before any simulation")
     monkeypatch.setattr(macro_bench, "ENROLMENT", CASES / "enrolled_keys_without_vnw.json")
     monkeypatch.setattr(macro_bench, "operating_point", lambda *args: pytest.fail("the bench simulated"))
-    environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
     assert macro_bench.main([]) == 1
     error = capsys.readouterr().err
     print(f"  {error.strip()}")
     assert "seed 1 has no" in error and "make enroll" in error
 
 
-def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
-    print("the bench's main on a synthetic read prints the marginal cells, cell noise, VNW and forward bias")
-    key = known_key()
-    read = synthetic_read(key)
-    names = macro_bench.read_nodes()
-    waves = {"time": read.time, "v(en)": read.en, "v(clk)": read.clk, "v(strobe)": read.strobe, "v(pre)": read.pre}
-    waves.update({f"v(bit{c})": wave for c, wave in enumerate(read.bits)})
-    waves.update({names[label]: wave for label, wave in read.nodes.items()})
+def run_bench(monkeypatch, folder, capsys, key, against=(), **read_options):
+    """Run the bench's main on a synthetic read, with the cells of against read opposite to their operating point.
+
+    Three cells whose bit is 1 have a stage-1 offset of 0.5 mV, so they are
+    marginal, and every cell whose bit is 0 has V3 in the linear range.
+    """
+    read = synthetic_read(key, **read_options)
+    vectors = macro_bench.read_vectors(DRAWN)
+    waves = waves_of(read, vectors)
 
     # Give the operating point the transient's levels and three marginal cells
     values = np.array(key).reshape(16, 16)
     offsets = np.where(values == 1, 5e-3, -5e-3)
-    for cell in ((1, 1), (8, 3), (14, 12)):
-        offsets[cell] = np.sign(offsets[cell]) * 0.5e-3
+    for row in (1, 8, 14):
+        offsets[row, np.nonzero(values[row])[0][0]] = 0.5e-3
     vm1 = np.full((16, 16), 0.38)
-    op_values = {name: float(read.nodes[label][0]) for label, name in names.items()}
+    stage3 = 0.38 + np.where(values == 1, 0.2, -0.2)
+    for cell in against:
+        stage3[cell] = 0.76 - stage3[cell]
+    op_values = {name: float(read.nodes[label][0]) for label, name in vectors["nodes"].items()}
     for r, c in macro_bench.FINGERPRINT_CELLS:
-        name = f"v({macro_bench.cell_node(r, c, 'vm1')})"
+        name = f"v({DRAWN.cell(r, c, 'vm1')})"
         op_values[name] = 0.38
         waves[name] = np.full(read.time.shape, 0.38)
     fingerprint = measure.fingerprint(0.38, 0.38, 0.38, 0.45, 0.33)
-    op = {"vm1": vm1, "v2": vm1 - 10 * offsets, "stage3": 0.38 + np.where(values == 1, 0.2, -0.2), "vmid": 0.38,
+    op = {"vm1": vm1, "v2": vm1 - 10 * offsets, "stage3": stage3, "vmid": 0.38,
           "vvdd": np.full(16, 0.45), "vnw": 0.33, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
 
     # Move the rails by 1 mV in the model's steps and leave the cells
@@ -381,13 +439,13 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
 
     # Draw 5 uA from VDDA, split among the blocks
     on = np.where((read.time >= 0.3e-6) & (read.time <= 12e-6), 1.0, 0.0)
-    headers = [(f"@h{c}", 1) for c in range(16)]
-    bleeds = [(f"@b{c}", 1) for c in range(16)]
-    waves.update({name: 0.15e-6 * on for name, _ in headers} | {name: 0.1e-6 * on for name, _ in bleeds})
+    headers = [f"@h{c}" for c in range(16)]
+    bleeds = [f"@b{c}" for c in range(16)]
+    waves.update({name: 0.15e-6 * on for name in headers} | {name: 0.1e-6 * on for name in bleeds})
     waves.update({"@r": 0.5e-6 * on, "@g": 1.5e-6 * on, "i(vdda)": -5e-6 * on})
-    blocks = {"reference": [("@r", 1)], "bias": [("@g", 1)]}
+    blocks = {"reference": ["@r"], "bias": ["@g"]}
 
-    enrolled = tmp_path / "enrolled.json"
+    enrolled = folder / "enrolled.json"
     enrolment_entry = {"key": measure.key_hex(key), "fingerprint_mv": fingerprint, "corner": "tt",
                        "margins_mv": (1e3 * margins).reshape(256).tolist(), "noise_mv": 0.3}
     enrolment.write(enrolled, {1: enrolment_entry}, "make enroll")
@@ -395,20 +453,23 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(macro_bench, "operating_point", lambda *args: op)
     monkeypatch.setattr(macro_bench, "cell_bench", lambda *args: {"gain": 9.0, "noise": 0.3e-3, "cpu": 2.0})
     monkeypatch.setattr(macro_bench, "transient", lambda *args: (waves, headers, bleeds, blocks, 3.0))
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(NETLIST)
-    environment = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.delenv("AKAVEIL_ENROLL", raising=False)
 
     assert macro_bench.main([]) == 0
     output = capsys.readouterr().out
     print(output)
-    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert not any(line.startswith(("Error", "error", "ERROR", "Fatal")) for line in output.splitlines())
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line), output
+
+
+def test_bench_prints_the_new_figures(monkeypatch, bench_environment, capsys):
+    print("the bench's main on a synthetic read prints the marginal cells, cell noise, VNW and forward bias")
+    key = known_key()
+    figures, output = run_bench(monkeypatch, bench_environment, capsys, key)
     assert figures["marginal_cells"] == "3"
+    assert figures["stage3_linear_cells"] == str(256 - sum(key))
     assert figures["bits_against_op"] == "0"
+    assert figures["unsettled_misreads"] == "0"
+    assert figures["precharge_error_max_mv"] == "0.0000"
     assert figures["valid_bits"] == "256"
     assert figures["cell_gain"] == "9.0000"
     assert figures["cell_noise_mv"] == "0.3000"
@@ -418,6 +479,7 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     assert figures["fingerprint_enrolled_mv"] == "0.0000"
     assert figures["flipped_bits"] == "0"
     assert "macro: the cell noise is an estimate from .noise" in output
+    assert not any(line.startswith("misread ") for line in output.splitlines())
 
     # Check the model's figures beside the transistors'
     assert figures["flip_pct"] == "0.0000"
@@ -427,5 +489,33 @@ def test_bench_prints_the_new_figures(monkeypatch, tmp_path, capsys):
     assert figures["follower_supply_mv_per_v"] == "10.0000"
     assert figures["follower_temp_mv_per_c"] == "-0.1000"
     assert float(figures["inter_die_hd_pct"]) == pytest.approx(2 * 100 * np.mean(key) * (1 - np.mean(key)), abs=1.0)
-    assert (tmp_path / "model_parameters.json").exists()
-    assert not any(line.startswith(("Error", "ERROR", "Fatal", "error:")) for line in output.splitlines())
+    assert (bench_environment / "model_parameters.json").exists()
+
+
+def test_bench_traces_each_misread(monkeypatch, bench_environment, capsys):
+    print("two cells read against their operating point, one of them still on the other side as its row rose")
+    key = known_key()
+    falls, rises = precharge_falls(), row_rises()
+
+    def leaving(cell, lead):
+        side = 0.58 if key[16 * cell[0] + cell[1]] else 0.18
+        return lambda time: np.where(time < rises[cell[0]] - lead, side, 0.76 - side)
+
+    bumps = {3: [(falls[2] - 30e-9, falls[2] + 3e-9, 0.4e-3)], 12: [(falls[9] - 30e-9, falls[9] + 3e-9, -0.7e-3)]}
+    figures, output = run_bench(monkeypatch, bench_environment, capsys, key, against=((2, 3), (9, 12)),
+                                stage3_shapes={(2, 3): leaving((2, 3), 5e-9), (9, 12): leaving((9, 12), 15e-9)},
+                                read_bumps=bumps)
+    assert figures["bits_against_op"] == "2"
+    assert figures["unsettled_misreads"] == "1"
+    assert figures["precharge_error_max_mv"] == "0.7000"
+    assert figures["valid_bits"] == "254"
+    lines = [line for line in output.splitlines() if line.startswith("misread")]
+    toward = ["+20.000" if key[16 * row + column] else "-20.000" for row, column in ((2, 3), (9, 12))]
+    assert lines == [
+        f"misread row 2 column 3: READ-VMIDL +0.400 mV as PRE falls, {toward[0]} mV 2 ns before the strobe, "
+        "cell unsettled",
+        f"misread row 9 column 12: READ-VMIDL -0.700 mV as PRE falls, {toward[1]} mV 2 ns before the strobe, "
+        "cell settled",
+    ]
+    order = [line.split(" = ")[0] for line in output.splitlines()]
+    assert order.index("unsettled_misreads") == order.index("bits_against_op") + 1

@@ -14,18 +14,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akaveil.cosim import cards  # noqa: E402
+from akaveil.timing import row_cycles, sequencer_defaults  # noqa: E402
 
 VDD = 1.8
 PERIOD_NS = 100.0
 START_NS = 300.0
-WAKE_CYCLES = 37
-PRE_CYCLES = 3
-EVAL_CYCLES = 8
-ROW_CYCLES = PRE_CYCLES + EVAL_CYCLES + 2
+DEFAULTS = sequencer_defaults()
+WAKE_CYCLES = DEFAULTS["WAKE_CYCLES"]
+PRE_CYCLES = DEFAULTS["PRE_CYCLES"]
+EVAL_CYCLES = DEFAULTS["EVAL_CYCLES"]
+ROW_CYCLES = row_cycles(DEFAULTS)
 ROWS = 16
 COLUMNS = 16
 BIT_CHANGE_NS = 150.0
-STOP_NS = 26000.0
 TOLERANCE_NS = 3.0
 OUTPUT_LOAD = "20f"
 
@@ -68,11 +69,16 @@ def row_edge_ns(row):
     return start_edge_ns() + (1 + WAKE_CYCLES + ROW_CYCLES * row) * PERIOD_NS
 
 
+def stop_ns():
+    """Ten cycles past the edge that raises done."""
+    return row_edge_ns(ROWS) + 10 * PERIOD_NS
+
+
 def bit_source(column):
     """PWL that holds row r's bit from 150 ns after the row's ROW edge."""
     points = [(0.0, 0.0 if pattern_bit(0, column) else VDD)]
     for r in range(ROWS):
-        change = row_edge_ns(r) + PRE_CYCLES * PERIOD_NS + BIT_CHANGE_NS
+        change = row_edge_ns(r) + BIT_CHANGE_NS
         points.append((change, points[-1][1]))
         points.append((change + 1.0, VDD if pattern_bit(r, column) else 0.0))
     text = " ".join(f"{t:g}n {v:g}" for t, v in points)
@@ -97,7 +103,7 @@ def write_deck(folder, vvp):
         ".control",
         "set num_threads=1",
         f"save {vectors}",
-        f"tran 1n {STOP_NS:g}n",
+        f"tran 1n {stop_ns():g}n",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {wave} {vectors}",
@@ -145,7 +151,7 @@ def run(tmp_path_factory):
 
     # Run the deck in batch mode
     deck, wave = write_deck(folder, vvp)
-    progress(f"running ngspice on {deck.name} to {STOP_NS / 1000:g} us")
+    progress(f"running ngspice on {deck.name} to {stop_ns() / 1000:g} us")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
@@ -202,9 +208,9 @@ def test_row_slots(run):
     for r in range(ROWS):
         rises, falls = edges(run, f"ROW{r}")
         assert len(rises) == 1 and len(falls) == 1, (r, rises, falls)
-        assert_near(rises[0], row_edge_ns(r) + PRE_CYCLES * PERIOD_NS, f"ROW{r} rise")
+        assert_near(rises[0], row_edge_ns(r), f"ROW{r} rise")
         assert_near(falls[0], row_edge_ns(r) + (ROW_CYCLES - 1) * PERIOD_NS, f"ROW{r} fall")
-    progress(f"every row is high from cycle {PRE_CYCLES} to cycle {ROW_CYCLES - 1} of its own slot, after PRE")
+    progress(f"every row is high from cycle 0 to cycle {ROW_CYCLES - 1} of its own slot, through PRE")
 
 
 def test_precharge_and_strobe(run):
@@ -225,7 +231,8 @@ def test_precharge_and_strobe(run):
         assert_near(strobe_falls[r], slot + (ROW_CYCLES - 1) * PERIOD_NS, f"row {r} STROBE fall")
 
     delay_us = (strobe_rises[0] - en_rise) / 1000
-    assert abs(delay_us - 4.9) * 1000 <= TOLERANCE_NS, delay_us
+    expected_us = (1 + WAKE_CYCLES + PRE_CYCLES + EVAL_CYCLES) * PERIOD_NS / 1000
+    assert abs(delay_us - expected_us) * 1000 <= TOLERANCE_NS, (delay_us, expected_us)
     progress(f"PRE through the wait and in the first {PRE_CYCLES} cycles, STROBE in cycle {ROW_CYCLES - 2} "
              f"of every row, first strobe {delay_us:.4f} us after EN")
 

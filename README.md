@@ -4,14 +4,15 @@ akaveil is a 256-bit weak PUF key macro for a battery-powered microcontroller on
 
 ```
 VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
-      │  (beta multiplier,                ├─ VMID, VPRE (replica trip points)  │
+      │  (beta multiplier,                ├─ VMID (replica trip point)         │
       │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
       │                                   └─ VBLEED                            │
       │                                                                        v
       └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
                                                                         │ ROW[r]
                                                                         v
-                    VPRE ─(PRE)─ READ[c] ─> StrongARM latch <─ VMID ─> BIT[c]
+          VMID ─(PRE)─┬─ READ[c] ──> StrongARM latch ─> BIT[c]
+                      └─ VMIDL[c] ─> (sampled reference)
 VDDD ─ drivers (sky130_fd_sc_hd): EN_B, ROW[15:0], PRE, STROBE
 sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, key[255:0], en off
 ```

@@ -2,18 +2,19 @@
 
 akaveil gives a battery-powered microcontroller on SKY130 a 256-bit key that comes from the native mismatch of its cells. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain. The 256 cells form 16 columns of 16. Each column runs from its own virtual supply VVDD, made by a native NMOS source follower (nfet_03v3_nvt) whose gate bias VBIAS is shared by all columns. The bias tree builds VBIAS from a diode-connected nfet_01v8 stacked on a native replica, so VVDD is one NMOS Vgs at the bias density. It tracks the threshold of the cells and moves by about 11 mV for each volt of supply, with no regulator. The cells' PMOS sit in an n-well VNW held a trip point below VVDD, and this forward bias lets the cells settle in a few microseconds at the slow, cold corner.
 
-A read is precharged, then evaluated and latched row by row. Each column has a read line READ that is precharged to VPRE, the trip point of a bank of the cells' own inverters. The selected cell's stage-3 output then pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMID, a second trip point on the same replica rail. The macro has no stabilization and no trim, so marginal cells are left to their noise.
+A read is precharged, then evaluated and latched row by row. Each column has a read line READ and a reference node VMIDL in its latch, which matched switches precharge together to VMID, the trip point of a bank of the cells' own inverters. When PRE falls VMIDL holds the precharge level, the selected cell's stage-3 output pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMIDL. Every edge of PRE and STROBE then kicks both inputs alike. The macro has no stabilization and no trim, so marginal cells are left to their noise.
 
 ```
 VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
-      │  (beta multiplier,                ├─ VMID, VPRE (replica trip points)  │
+      │  (beta multiplier,                ├─ VMID (replica trip point)         │
       │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
       │                                   └─ VBLEED                            │
       │                                                                        v
       └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
                                                                         │ ROW[r]
                                                                         v
-                    VPRE ─(PRE)─ READ[c] ─> StrongARM latch <─ VMID ─> BIT[c]
+          VMID ─(PRE)─┬─ READ[c] ──> StrongARM latch ─> BIT[c]
+                      └─ VMIDL[c] ─> (sampled reference)
 VDDD ─ drivers (sky130_fd_sc_hd): EN_B, ROW[15:0], PRE, STROBE
 sequencer (SystemVerilog, 10 MHz clock): start, en, wait, 16 row reads, key[255:0], en off
 ```
@@ -29,7 +30,7 @@ sequencer (SystemVerilog, 10 MHz clock): start, en, wait, 16 row reads, key[255:
 | VSS | supply | Ground |
 | EN | input | High to wake the analog blocks, low for full power-down |
 | ROW0 to ROW15 | input | Row select, one row at a time |
-| PRE | input | High to precharge every READ line to VPRE |
+| PRE | input | High to precharge every READ line and its latch's reference VMIDL to VMID |
 | STROBE | input | High to decide, low to reset the latches |
 | BIT0 to BIT15 | output | Column bits at full VDDA swing, low while EN is low |
 
@@ -60,10 +61,10 @@ A read starts when start is sampled high in idle. The sequencer raises en and PR
 
 | Step | Cycles | What happens |
 |---|---|---|
-| start | 1 | EN rises. EN_B falls, the headers turn on, and the reference and bias tree start. PRE rises and holds every READ at VPRE. |
+| start | 1 | EN rises. EN_B falls, the headers turn on, and the reference and bias tree start. PRE rises and holds every READ and VMIDL at VMID. |
 | wait | WAKE_CYCLES | The bias nodes, VNW, every VVDD and the cells settle. |
-| row r, precharge | PRE_CYCLES | PRE is high with every row off, so READ returns to VPRE. |
-| row r, evaluation | EVAL_CYCLES | PRE falls and ROW[r] rises. READ moves from VPRE toward the selected cell's stage-3 output. |
+| row r, precharge | PRE_CYCLES | ROW[r] rises with PRE. READ and VMIDL are held at VMID with the cell connected. |
+| row r, evaluation | EVAL_CYCLES | PRE falls. VMIDL holds the precharge level and READ moves toward the selected cell's stage-3 output. |
 | row r, strobe | 1 | STROBE rises and the latches decide. |
 | row r, capture | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
 | done | 1 | EN falls, done rises and the key holds. |

@@ -4,9 +4,9 @@ The column is drawn by `akaveil_column.tcl`, a Magic script that places the kit'
 
 From the bottom up, the column holds the latch with its matching capacitor, a dummy cell, cells 0 to 15, a second dummy cell, the follower (bleed, native stack and header) and the 16 by 16 um decap on VVDD. The decap is kept off the array, because over the array it would cover only some of the cells.
 
-Each cell is drawn by hand in local wiring. The NMOS row is sw, 3a, 3b, 2, 1 and a spare unit device, and the PMOS row is the same without sw. In every unit slot a poly column joins the NMOS and PMOS gates, and a metal-2 strap joins the two drains. In the band between the rows, a metal-1 strap joins the stage 3 gates to V2 and another joins the stage 1 and 2 gates to VM1. Because stage 2 sits left of stage 1, V2 leaves to the left and no VM1 wire crosses a V2 wire. V3 is joined by a metal-2 strap below the NMOS row. Only the column nets run through a cell: VSS below it, VVDD and VNW above it, READ in metal 3 over the row switches, and the row line in metal 2 from the left edge to its own switch gate.
+Each cell is drawn by hand in local wiring. The NMOS row is sw, 3a, 3b, 2, 1 and a spare unit device, and the PMOS row is the same without sw. In every unit slot a poly column joins the NMOS and PMOS gates, and a metal-2 strap joins the two drains. In the band between the rows, a metal-1 strap joins the stage 3 gates to V2 and another joins the stage 1 and 2 gates to VM1. Because stage 2 sits left of stage 1, V2 leaves to the left and no VM1 wire crosses a V2 wire. V3 is joined by a metal-2 strap below the NMOS row. Only the column nets run through a cell: VSS below it, VVDD and VNW above it, READ in metal 3 over the row switches, and the row line in metal 2 from the left edge, changing to metal 1 before it passes under the READ bus to its own switch gate.
 
-The latch and the follower are placed by rows. Every row has its source and drain wires in a channel of metal-2 tracks on one side and its gate wires in a channel on the other. Each track runs only from its first tap to its last, or out to its bus, and the tracks of one net are joined by a vertical metal-3 link. The latch's first row holds only the precharge and isolation devices, so that VPRE and VMID share a channel with no clocked net. The buses VSS, VVDD, VNW, VDDA and EN_B run in metal 3 on the right.
+The latch and the follower are placed by rows. Every row has its source and drain wires in a channel of metal-2 tracks on one side and its gate wires in a channel on the other. Each track runs only from its first tap to its last, or out to its bus, and the tracks of one net are joined by a vertical metal-3 link. The latch's first row holds only the two precharge switches, mirrored about the latch's axis, so that VMID, READ and VMIDL share a channel with no clocked net. The latch's devices start 4.8 um from the left edge. The READ bus, a VSS shield, the VMIDL link and a second VSS shield lie left of them in metal 3, and every other link lies beyond. In the input pair's gate channel READ and VMIDL are the tracks farthest from the devices, each between VDDA tracks, so that the stubs of xckp and xtail end before them. The buses VSS, VVDD, VNW, VDDA and EN_B run in metal 3 on the right.
 
 ## Matching
 
@@ -43,8 +43,8 @@ The matching capacitor's bottom plate lies over the VSS bus, 1.3 um clear of the
 | coupling from a row line to V3 | 0.5 fF |
 | total capacitance of VM1 and of V2 | 4 fF |
 | difference between the totals of VM1 and V2 | 10% |
-| coupling of VMID or VPRE to a clocked latch node (ckb, op, on, p1, p2, tail, q, qb, STROBE, PRE) | 0.3 fF |
-| coupling of VPRE to READ and to VMIDL | 0.5 fF |
+| coupling of VMID to a clocked latch node (ckb, op, on, p1, p2, tail, q, qb, STROBE, PRE) | 0.3 fF |
+| difference between the couplings of READ and of VMIDL to each net that moves at an edge (ckb, tail, p1, p2, op, on, q, qb, STROBE, PRE, every row line) | 0.1 fF |
 | total capacitance of READ | 40 fF |
 | difference between the totals of OP and ON, and between those of P1 and P2 | 3% |
 
