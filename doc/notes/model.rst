@@ -70,3 +70,7 @@ At tt and ff_hot the model agrees with the transistors within the specification'
 This is the model's first recorded attempt at the ss_cold row. A second attempt would add the read: a one-cell read bench at the corner that gives READ at the strobe against the stage-3 input, and the latch's own offset from a mismatch run of the latch, both taken by the macro bench at its own corner. The better cure is the circuit's own, because a read that follows the cells' decisions at ss_cold would bring the transistor flips to the model's figure.
 
 The swapped latch inputs move the agreement as they should. The key inverts, so the transistors flip nearly every bit against the enrolled key while the model, which reads the cells, still expects its native error.
+
+The second attempt at the ss_cold row came from the circuit, as the paragraph above proposed. With the sampled reference in the latch the transistors read 5 and 7 non-marginal bits against their operating point at ss_cold, and the flips fell to 7 and 8 bits. The model expects 0.19% and 0.71% of bits to flip there, against 2.73% and 3.13% on the transistors, so the agreement came to 2.54 and 2.42 points, still over the specification's 2 points. The remaining flips are cells whose stage-2 node had not settled before their row (3 and 3) and weak cells whose pull of READ stays under the latch's offset, and the model holds neither. At tt the agreement is 0.26 and 0.48 points, and at ff_hot 0.25 and 0.78 points. These figures come from ``make corners`` on 2026-12-22 on the revision with the sampled reference (extracted column, both fixed-seed dies).
+
+The swapped latch inputs are now caught on the short read bench instead of on key_typical, so that the fault no longer reruns the macro bench.

@@ -15,3 +15,5 @@ The key model added two operating points of the awake macro (one supply step and
 The other benches are short. At each corner and die the supply bench takes about 2 CPU minutes for its seven DC points and the wake bench about 75 s, the reference and one-cell benches under 5 s each (measured at tt), and the sequencer's testbenches 0.3 s for all eight runs. The stock flow on the sequencer takes 250 to 270 s of CPU on two cores.
 
 These figures come from the extracted macro runs of ``make corners`` on 2026-12-22 (the second run, with the model's final benches), the short benches in ``signoff sim`` runs of the same day, and the flow bench in a ``signoff sim`` run.
+
+With the sampled reference the macro bench also saves V2 and V3 of every cell and READ, VMIDL and ROW of every column, so that a misread can be traced. A macro transient then took 972 to 1080 s of CPU and its operating points 87 to 98 s, about 18 to 20 CPU minutes a run, and each run still held 3.3 GB. ``make check`` now hands ``signoff run`` one job for each 3.5 GB of memory, six on a machine of 24 GB, so that the six macro runs of a sign-off run at once. The short read bench takes 49 to 53 s of CPU a run. These figures come from ``make corners`` and ``signoff sim`` runs of the read bench on 2026-12-22 (extracted column, both fixed-seed dies).

@@ -37,6 +37,36 @@ The first circuit kept the second attempt. The plan was then changed, and a four
      - 19 and 26
      - 10.1 and 25.7
 
-On the schematic column the forward bias closed the flips at ss_cold (8 against 12), and the cells that still read against their operating point were weak ones whose stage-2 output had not reached its final value. The drawn column's READ line carries 36 fF of wiring where the schematic estimate had 14 fF, so a weak cell that reads 1 moves READ more slowly through the row switch, and at ss_cold 24 and 33 non-marginal cells read against their operating point, nearly all of them cells that should read 1 (ones fraction 0.38 and 0.39). Doubling the evaluation to 800 ns gained little. The next steps are a lighter READ line (a higher metal, or READ split at the middle of the column), a stronger stage-3 pull-up, or forward bias of the cell NMOS in a p-well isolated by deep n-well, which the architecture names. The last changes the cell's wells and needs a review first. The ss_cold rows stay open with these figures.
+On the schematic column the forward bias closed the flips at ss_cold (8 against 12), and the cells that still read against their operating point were weak ones whose stage-2 output had not reached its final value. On the drawn column 24 and 33 non-marginal cells read against their operating point, nearly all of them cells that should read 1 (ones fraction 0.38 and 0.39), and doubling the evaluation to 800 ns gained little.
 
-The figures in this note come from runs of the macro bench (signoff sim, both fixed-seed dies) at the corners named, on the schematic column for the first three attempts and on the column named in the table for the fourth, made while the design changed.
+These misreads were first put down to weak cells on the heavier drawn READ line. That was wrong. With READ and VMIDL saved in every column, 19 of 24 (seed 1) and 29 of 33 (seed 2) of them had READ above VMIDL by 4 to 57 mV 2 ns before the strobe and still read 0, because the drawn latch kicked READ down by about 60 mV at every strobe (see the note on the strobe kick). The other 5 and 4 were cells whose stage-2 node V2 had not left the state that the wake leaves it in. The cure was the read itself: a sampled reference precharged with READ from VMID, ROW raised with PRE, and READ shielded in the latch.
+
+The fifth attempt built that cure on the same timing (37, 3, 8), on both dies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Valid bits
+     - Flips against tt
+     - Wake (us)
+     - Read against the operating point (unsettled)
+   * - tt
+     - 256 and 256
+     - 0 and 0
+     - 4.9 and 4.9
+     - 0 and 0
+   * - ss_cold
+     - 221 and 234
+     - 7 and 8
+     - 7.5 and 6.2
+     - 5 (3) and 7 (3)
+   * - ff_hot
+     - 256 and 256
+     - 2 and 0
+     - 4.9 and 4.9
+     - 0 and 0
+
+The flips now meet the specification at every corner. At ss_cold the first two rows of seed 1 are invalid because VVDD of column 6 lies 1.05% and 1.08% from its median at their strobes, against the 1% rule, so the wake is not over by row 0's strobe. A cell is counted unsettled when its V3, 10 ns before its row rose, lay on the other side of VMID from its operating point's V3. The saved waveforms of seed 1 show the other two kinds. Cell 5/11 reads 0 at its operating point (V3 of 3 mV, V2 of 507 mV), but its V2 sat at 447 mV 2 us before its row and at 464 mV at its strobe, so stage 3 pulled READ only 10.9 mV below VMIDL in 800 ns, and the column's latch read 1. Cell 1/13 pulled READ 5.4 mV below VMIDL and also read 1, while the same latch read 0 from 8.4 mV in another row. Through the strobe edge READ - VMIDL moved by less than 1 mV in both. These are slow V2 settling and the latch's offset (about 8 mV, one sigma, at ss_cold), not the kick. The short read bench shows the same shortfall: its cell at three times its noise pulls READ 13.2 and 9.8 mV past VMIDL at ss_cold, 1.6 and 1.2 times the latch's offset against the 3 that the read window needs. The wake and the settling of V2 are the next steps, and the latch's offset or a longer evaluation within the 5 us wake is the step after them. The ss_cold rows stay open with these figures.
+
+The figures in this note come from runs of the macro bench (signoff sim, both fixed-seed dies) at the corners named, on the schematic column for the first three attempts and on the column named in the table for the fourth, made while the design changed. The fifth attempt's figures come from ``make corners`` on 2026-12-22 on the extracted column, and the forced-cell figures from the short read bench (``signoff sim``, extracted column, its own die).

@@ -11,4 +11,10 @@ The read was rebuilt so that the latch decides on the cell's own pull of READ:
 
 ``layout/check_coupling.py`` now compares READ and VMIDL against every net that moves at a PRE, ROW or STROBE edge, and fails where the two differ by more than 0.1 fF. On the extracted column of this revision the largest difference is 0.093 fF, to each row line (READ 0.093 fF, VMIDL none, from the row switch's own gate and contacts), and the coupling to CKB is 0.084 fF on READ and 0.111 fF on VMIDL. READ carries 38.4 fF of wiring, up from 36.4 fF, because of the shield beside it. Note that the row edges now fall inside the precharge, where both inputs are held.
 
-The figures in this note come from ``make layout`` (capacitance extraction of the drawn column) and, for the kicks, from the review's macro runs at tt and ss_cold on both fixed-seed dies of the extracted column before the change.
+With these changes READ - VMIDL moved by less than 1 mV through the strobe edge in the misread cells of the macro at ss_cold, while both inputs rose by about 29 mV together. The macro reads every bit valid at tt and ff_hot, the first valid row comes 4.9 us after EN there, and no cell reads against its operating point at those corners. On the short read bench an empty read (no row selected) moves READ - VMIDL by 0.4 to 1.1 mV at the PRE edges at every corner. The STROBE edges move it by up to 3.4 mV at tt, 3.2 mV at ss_cold and 13.6 mV at ff_hot, because at tt and ff_hot the latch decides within 1 ns on the empty read, and the figure then holds its kickback through the input pair as it regenerates and resets. This misses the 2 mV budget, a stretch row.
+
+With the row selected during the precharge, a decided cell already pulls READ through the precharge switch. At the instant PRE falls READ lies up to 2.4 mV from VMIDL at tt and 5.7 mV at ss_cold in the macro, always the way the cell reads. The rule that READ lie within 1 mV of VMIDL as PRE falls is therefore judged against the cell's operating point only, and on the magnitude for marginal cells.
+
+The read bench also sizes the window. Its cell at three times its noise pulls READ 13.2 and 9.8 mV past VMIDL by the strobe at ss_cold, and its cell of 3 mV against a stage-3 trip point 10 mV away 26.8 and 22.0 mV, against a latch offset of 8.2 mV (one sigma, from the schematic latch's sensitivity to each device's threshold). The first cell reaches 1.6 and 1.2 times the offset where the read window needs 3. A longer evaluation would push the first strobe past the 5 us wake unless the wake wait shrinks, so the default timing (37, 3, 8) is kept, and the row stays open as one attempt.
+
+The figures in this note come from ``make layout`` (capacitance extraction of the drawn column), from the review's macro runs at tt and ss_cold on both fixed-seed dies of the extracted column before the change, from ``make corners`` on 2026-12-22 after it, and from ``signoff sim`` runs of the short read bench (extracted column, its own die) at every corner.

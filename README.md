@@ -19,36 +19,40 @@ sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, ke
 
 ## Results
 
-Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. The macro rows come from `make corners` on 2026-12-22, the short benches, the sequencer's testbenches and the flow from `signoff sim` runs of the same day, and the column-alone row from the CI run of the revision that drew the column (the layout is unchanged since). Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
+Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. The macro rows come from `make corners` on 2026-12-22 after `make enroll` on the revision that brought the sampled reference, and the supply, reference and read rows from `signoff sim` runs of the same revision and day. The sequencer rows and the flow come from `signoff sim` runs of the same day. The column-alone row comes from the CI run of the revision that first drew the column, and was not run again here. Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.599 to 0.619 | 0.647 to 0.670 | 0.511 to 0.528 | met |
-| Line sensitivity (mV/V) | at most 20 | 10.5 to 12.4 | 10.1 to 12.1 | 10.9 to 12.5 | met |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.600 to 0.619 | 0.646 to 0.668 | 0.515 to 0.531 | met |
+| Line sensitivity (mV/V) | at most 20 | 10.1 to 12.5 | 9.8 to 12.3 | 10.3 to 12.6 | met |
 | Line sensitivity, extracted column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | met |
-| Enable to first valid row (us) | at most 5 | 4.9, 8.8 | 10.1, 25.7 | 4.9, 4.9 | missed at tt and ss_cold |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 19, 26 | 1, 7 | missed at ss_cold |
-| Valid bits | 256 | 250, 249 | 62, 64 | 252, 254 | missed |
-| Fraction of ones | 0.40 to 0.60 | 0.457, 0.488 | - | - | met |
-| Active analog current (uA) | at most 20 | 8.7, 9.9 | - | - | met |
-| Powered-down analog current (nA) | at most 100 | - | - | 4.5, 4.1 | met |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 7.5, 6.2 | 4.9, 4.9 | missed at ss_cold |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 7, 8 | 2, 0 | met |
+| Valid bits | 256 | 256, 256 | 221, 234 | 256, 256 | missed at ss_cold |
+| Fraction of ones | 0.40 to 0.60 | 0.516, 0.531 | - | - | met |
+| Active analog current (uA) | at most 20 | 8.3, 9.4 | - | - | met |
+| Powered-down analog current (nA) | at most 100 | - | - | 3.3, 4.2 | met |
 | Typical read against the enrolled key (bits) | 0 | 0, 0 | - | - | met |
 | Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | met |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | met |
-| Model flip fraction against the transistors' (points, model) | at most 2 | 0.19, 0.48 | 6.94, 9.69 | 0.91, 1.28 | missed at ss_cold |
-| 10,000 model dies against the transistors (points, model) | at most 2 | 0.19, 0.48 | 6.95, 9.69 | 0.91, 1.28 | missed at ss_cold |
+| Model flip fraction against the transistors' (points, model) | at most 2 | 0.26, 0.48 | 2.54, 2.42 | 0.25, 0.78 | missed at ss_cold |
+| 10,000 model dies against the transistors (points, model) | at most 2 | 0.27, 0.48 | 2.54, 2.42 | 0.26, 0.78 | missed at ss_cold |
+| Read bench, non-marginal cells read against their operating point | 0 | 0, 0 | 0, 1 | 0, 0 | missed at ss_cold |
+| Read bench, forced cell's READ - VMIDL over the latch's offset | at least 3 (ss_cold) | 4.06, 3.04 | 1.61, 1.20 | 5.17, 3.56 | missed |
 | Sequencer testbench failures, four parameter sets | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (bits) | 0 | 0 | | | met |
-| Flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 75.1, 0.207 | | | met |
+| Flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 75.2, 0.199 | | | met |
 | Flow routing violations | 0 | 0 | | | met |
 
-The model predicts from the same runs a native bit error of 0.19% and 0.48% at tt and a mean inter-die Hamming distance of 49.97% and 49.70% over 10,000 dies. Its sweep from 0 to 70 C and from 1.62 to 1.98 V at tt stays within 0.51% and 0.65% of bit error against the golden key (`make ber`, recorded in `doc/results/ber_sweep.md`). The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
+The last two transistor rows are the project's own, on the short read bench (one extracted column on ideal rails, another die than the macro's). The forced-cell row gives the cell at three times its noise. The cell of 3 mV against a stage-3 trip point 10 mV away reaches 7.01 and 5.85 times the offset at tt, 3.26 and 2.68 at ss_cold and 6.46 and 4.84 at ff_hot. The latch's offset is estimated at 8.2 mV (one sigma) at ss_cold from the schematic latch's sensitivity to each device's threshold.
 
-The drawn column is 7004 um2 (from LVS) with 589 fF of extracted wiring. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
+The model predicts from the same runs a native bit error of 0.26% and 0.48% at tt and a mean inter-die Hamming distance of 49.99% and 49.85% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
 
-The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner. At tt the block currents are 0.49 to 0.53 uA for the reference, 3.7 to 4.2 uA for the bias tree, 1.6 to 2.1 uA for the followers, 1.5 to 1.6 uA for the array and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 8.7 and 9.9 uA meets the 10 uA budget. One cell settles in 0.62 to 0.81 us at tt and 1.19 to 1.40 us at ss_cold, within the 2.5 us budget. The rails miss their wake budgets: VBIAS overshoots by up to 97 mV, and the slowest rail leaves its 1% band 2.4 us after EN at tt and 3.1 us at ss_cold, against 5 mV and 1.0 us. The largest forward bias of the cells' PMOS is 0.37 V at ss_cold.
+The drawn column is 8091 um2 (from the DRC run of `signoff run --only drc,lvs`), up from 7004 um2, because the latch now starts right of the READ bus and its shields. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
 
-The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). At ss_cold weak cells cannot pull the drawn READ line up within the evaluation, so that corner misses the wake, validity, flip and model rows (see the notes on the read at ss_cold and on the key model). Every open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
+The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (3.43 and 1.36 mV at tt, 3.18 and 2.93 mV at ss_cold, 12.7 and 13.6 mV at ff_hot, where the figure holds the latch's own kickback as it decides on an empty read). At tt the block currents are 0.49 to 0.53 uA for the reference, 3.1 to 3.6 uA for the bias tree, 1.6 to 2.1 uA for the followers, 1.6 to 1.7 uA for the array and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 8.3 and 9.4 uA meets the 10 uA budget. The rails miss their wake budgets (wake bench at tt: VBIAS overshoots by up to 96 mV and the slowest rail leaves its 1% band 2.2 us after EN, against 5 mV and 1.0 us). The largest forward bias of the cells' PMOS is 0.37 V at ss_cold.
+
+The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). With the sampled reference every row is met at tt and ff_hot. At ss_cold one VVDD still lies just outside its 1% band in the first two rows of one die, cells whose stage-2 node has not settled read against their operating point, and the latch's offset exceeds the pull of the weakest decided cells (see the notes on the strobe kick, the read at ss_cold and the key model). Every open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
 
 ## Getting started
 

@@ -75,28 +75,28 @@ You must enrol each die at 27 C and the typical supply, and store the key with h
 
 ## Characteristics
 
-Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `make corners` on 2026-12-22, the short benches from `signoff sim` runs of the same day, and the column-alone line sensitivity from the CI run of the revision that drew the column (the layout is unchanged since). Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout or the model.
+Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `make corners` on 2026-12-22 on the revision that brought the sampled reference, and the supply and reference figures from `signoff sim` runs of that revision. The one-cell settling row and the column-alone line sensitivity come from runs of the revision before it and were not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.599 to 0.619 | 0.647 to 0.670 | 0.511 to 0.528 | extracted, supply bench |
-| Line sensitivity (mV/V) | at most 20 | 10.5 to 12.4 | 10.1 to 12.1 | 10.9 to 12.5 | extracted, supply bench |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.600 to 0.619 | 0.646 to 0.668 | 0.515 to 0.531 | extracted, supply bench |
+| Line sensitivity (mV/V) | at most 20 | 10.1 to 12.5 | 9.8 to 12.3 | 10.3 to 12.6 | extracted, supply bench |
 | Line sensitivity, column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | extracted, column_supply bench |
-| Enable to first valid row (us) | at most 5 | 4.9, 8.8 | 10.1, 25.7 | 4.9, 4.9 | extracted, macro bench |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 19, 26 | 1, 7 | extracted, macro bench |
-| Valid bits | 256 | 250, 249 | 62, 64 | 252, 254 | extracted, macro bench |
-| Fraction of ones | 0.40 to 0.60 | 0.457, 0.488 | | | extracted, macro bench |
-| Active analog current (uA) | at most 20 | 8.7, 9.9 | 5.5, 6.4 | 20.4, 22.4 | extracted, macro bench |
-| Powered-down analog current (nA) | at most 100 | 3.0, 3.0 | 3.0, 3.0 | 4.5, 4.1 | extracted, macro bench |
-| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | extracted, reference bench |
-| Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | extracted, reference bench |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 7.5, 6.2 | 4.9, 4.9 | extracted, macro bench |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 7, 8 | 2, 0 | extracted, macro bench |
+| Valid bits | 256 | 256, 256 | 221, 234 | 256, 256 | extracted, macro bench |
+| Fraction of ones | 0.40 to 0.60 | 0.516, 0.531 | | | extracted, macro bench |
+| Active analog current (uA) | at most 20 | 8.3, 9.4 | 5.5, 6.3 | 18.5, 20.0 | extracted, macro bench |
+| Powered-down analog current (nA) | at most 100 | 2.7, 2.8 | 2.9, 2.8 | 3.3, 4.2 | extracted, macro bench |
+| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | schematic, reference bench |
+| Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | schematic, reference bench |
 | One cell settled within 1 mV (us) | 2.5 (budget) | 0.62 to 0.81 | 1.19 to 1.40 | 0.56 to 0.60 | extracted, cell_settling bench |
-| Largest forward bias of the cell PMOS (mV) | 400 (design) | 298, 302 | 368, 375 | 187, 185 | extracted, macro bench |
-| Model flip fraction (%) | | 0.19, 0.48 | 0.48, 0.47 | 1.30, 1.45 | model |
-| Model against the transistors (points) | at most 2 | 0.19, 0.48 | 6.94, 9.69 | 0.91, 1.28 | model |
-| 10,000 model dies against the transistors (points) | at most 2 | 0.19, 0.48 | 6.95, 9.69 | 0.91, 1.28 | model |
+| Largest forward bias of the cell PMOS (mV) | 400 (design) | 298, 292 | 371, 367 | 185, 172 | extracted, macro bench |
+| Model flip fraction (%) | | 0.26, 0.48 | 0.19, 0.71 | 1.03, 0.78 | model |
+| Model against the transistors (points) | at most 2 | 0.26, 0.48 | 2.54, 2.42 | 0.25, 0.78 | model |
+| 10,000 model dies against the transistors (points) | at most 2 | 0.27, 0.48 | 2.54, 2.42 | 0.26, 0.78 | model |
 
-The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. The ss_cold read misses its rows because weak cells cannot pull the drawn READ line past VMID within the evaluation, and 24 and 33 bits are read against their own operating point there. The model sees the cells' decisions and not the read, so it misses that corner too.
+The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. At ss_cold one VVDD still lies just outside its 1% band at the first two rows of one die, 5 and 7 non-marginal cells read against their operating point (3 and 3 of them cells whose stage-2 node had not settled before their row), and the latch's offset of about 8 mV exceeds the pull of the weakest decided cells within the 800 ns evaluation. The model sees the cells' settled decisions and not the read, so it misses that corner too.
 
 ## Model predictions
 
@@ -113,9 +113,11 @@ The model takes its parameters from the macro bench's own operating points and o
 | Follower supply slope at tt (mV/V) | 10.9 | 10.8 | |
 | Follower temperature slope at tt (mV/C) | -1.06 | -1.05 | |
 
-These figures come from `make ber` on the tt runs of `make corners` (recorded in `doc/results/ber_sweep.md`) and from the macro bench's own output. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
+These figures come from `make ber` on the tt runs of `make corners` of the revision before the sampled reference (recorded in `doc/results/ber_sweep.md`) and from that macro bench's own output. They were not run again on this revision, whose tt runs give a native bit error of 0.26% and 0.48% and an inter-die distance of 49.99% and 49.85%. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
 
 ## Curves
+
+The plots were drawn by `make datasheet` from the runs of the revision before the sampled reference, and were not drawn again.
 
 ![VVDD against VDDA](plots/vvdd_vs_vdda.png)
 
