@@ -73,11 +73,11 @@ The ports, the sequencer's parameters and the timing of a read are in the datash
 
 ## Verification
 
-Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15, VVDD of column 0 and VNW). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. A row of the read is settled when VBP, VBIAS, VMID, VNW and every VVDD lie within 1% of their median over rows 8 to 15 and VPRE lies within 2 mV of VMID as PRE falls. A bit is valid when its latch output is at a rail and, unless its cell is marginal, it reads its operating point's sign. A cell is marginal when its stage-1 offset is below three times its noise, which a one-cell deck estimates from .noise. The same bench runs three awake operating points (at the corner, and after a step of 0.1 V and of 10 C) and the one-cell deck, writes them to `model_parameters.json` and prints the key model's predictions beside the transistors' read (see the note on the key model). The bench `supply` sweeps both supplies at DC, `reference` shows the start-up and the loop gain of the current reference, `wake` shows how every rail comes up, and `cell_settling` how fast one cell settles.
+Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15, VVDD of column 0 and VNW). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. A row of the read is settled when VBP, VBIAS, VNW and every VVDD lie within 1% of their median over rows 8 to 15. A bit is valid when its row is settled, READ lies no more than 1 mV from VMIDL against its cell's operating point as PRE falls, its latch output is at a rail and, unless its cell is marginal, it reads its operating point's sign. A cell is marginal when its margin is below three times its noise, which a one-cell deck estimates from .noise. The margin is the stage-1 offset, or (V3 - VMID)/A^2 where the operating point's V3 lies more than 10% of VVDD from both rails, so that a stage-3 trip point that cancels the stage-1 offset is counted. The same bench runs three awake operating points (at the corner, and after a step of 0.1 V and of 10 C) and the one-cell deck, writes them to `model_parameters.json` and prints the key model's predictions beside the transistors' read (see the note on the key model). The bench `read` reads the 16 rows of one extracted column on ideal rails at the corner's awake values, prints READ - VMIDL in every row and the kick of every PRE and STROBE edge of an empty read, and forces one cell by threshold shifts to three times its noise, and to 3 mV against a stage-3 trip point 10 mV away, to size the read window against the latch's offset. The bench `supply` sweeps both supplies at DC, `reference` shows the start-up and the loop gain of the current reference, `wake` shows how every rail comes up, and `cell_settling` how fast one cell settles.
 
 The sequencer has a self-checking testbench (`benches/akaveil_sequencer_tb.sv`) that compares every output on every cycle with a cycle model, for the default parameters and three other sets of row length and wake wait, and a reset test (`benches/akaveil_sequencer_reset_tb.sv`) that counts output bits left unknown in and after reset. `benches/sequencer.py` runs both in Icarus. `benches/flow.py` takes the sequencer through the stock OpenROAD flow (`flow/config.mk`) at the slow and fast corners of sky130_fd_sc_hd with a 5% derate and prints the worst slack and the routing violations.
 
-Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (caught by key_typical), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
+Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (caught by read_misreads on the short read bench), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
 
 The drawn column has its own configuration, `signoff/akaveil_column.toml`, which runs DRC, LVS, extraction and the line sensitivity of the extracted column on the schematic bias tree. `make layout` also runs two checks of the drawing: stages 1 and 2 of every cell must be a matched pair (`layout/check_pairs.py`), and the extracted couplings between a cell's nodes, from the row lines into the cells and in the latch must stay within limits (`layout/check_coupling.py`).
 
