@@ -202,6 +202,6 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D7
      - The latch fault reruns the 20-minute macro bench twice in CI.
      - serious
-     - The swapped latch inputs are caught by read_misreads on the short read bench.
-     - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run
-     - covered
+     - The swapped latch inputs are aimed at read_misreads on the short read bench. That row still misses at ss_cold on one die, so the fault counts only once it is met, and it is listed as open until then.
+     - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run (26 minutes)
+     - open

@@ -77,7 +77,7 @@ Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so ev
 
 The sequencer has a self-checking testbench (`benches/akaveil_sequencer_tb.sv`) that compares every output on every cycle with a cycle model, for the default parameters and three other sets of row length and wake wait, and a reset test (`benches/akaveil_sequencer_reset_tb.sv`) that counts output bits left unknown in and after reset. `benches/sequencer.py` runs both in Icarus. `benches/flow.py` takes the sequencer through the stock OpenROAD flow (`flow/config.mk`) at the slow and fast corners of sky130_fd_sc_hd with a 5% derate and prints the worst slack and the routing violations.
 
-Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (caught by read_misreads on the short read bench), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
+Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (aimed at read_misreads on the short read bench, and listed as open in `signoff/pending` while that row still misses at ss_cold), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
 
 The drawn column has its own configuration, `signoff/akaveil_column.toml`, which runs DRC, LVS, extraction and the line sensitivity of the extracted column on the schematic bias tree. `make layout` also runs two checks of the drawing: stages 1 and 2 of every cell must be a matched pair (`layout/check_pairs.py`), and the extracted couplings between a cell's nodes, from the row lines into the cells and in the latch must stay within limits (`layout/check_coupling.py`).
 
