@@ -48,7 +48,7 @@ The last two transistor rows are the project's own, on the short read bench (one
 
 The model predicts from the same runs a native bit error of 0.26% and 0.48% at tt and a mean inter-die Hamming distance of 49.99% and 49.85% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
 
-The drawn column is 8091 um2 (from the DRC run of `signoff run --only drc,lvs`), up from 7004 um2, because the latch now starts right of the READ bus and its shields. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
+The drawn column is 8084 um2 (from the clean-clone CI run of the column configuration), up from 7004 um2, because the latch now starts right of the READ bus and its shields. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
 
 The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (3.43 and 1.36 mV at tt, 3.18 and 2.93 mV at ss_cold, 12.7 and 13.6 mV at ff_hot, where the figure holds the latch's own kickback as it decides on an empty read). At tt the block currents are 0.49 to 0.53 uA for the reference, 3.1 to 3.6 uA for the bias tree, 1.6 to 2.1 uA for the followers, 1.6 to 1.7 uA for the array and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 8.3 and 9.4 uA meets the 10 uA budget. The rails miss their wake budgets (wake bench at tt: VBIAS overshoots by up to 96 mV and the slowest rail leaves its 1% band 2.2 us after EN, against 5 mV and 1.0 us). The largest forward bias of the cells' PMOS is 0.37 V at ss_cold.
 
