@@ -338,7 +338,7 @@ def precharged_bits(precharge_error: np.ndarray, op_stage3=None, op_vmid: float 
     if op_stage3 is not None:
         if op_vmid is None or marginal is None:
             raise MeasureError("the precharge check needs op_stage3, op_vmid and the marginal cells")
-        side = np.where(_cell_array("op_stage3", op_stage3) > op_vmid, 1.0, -1.0)
+        side = np.where(op_reads_one(op_stage3, op_vmid), 1.0, -1.0)
         decided = ~np.asarray(marginal, dtype=bool)
         against = np.where(decided, -side * error, against)
     return against <= PRECHARGE_WINDOW
@@ -435,6 +435,14 @@ def marginal_cells(margins, noise: float) -> np.ndarray:
     return np.abs(_cell_array("cell margins", margins)) < MARGINAL_SIGMAS * noise
 
 
+def op_reads_one(op_stage3, op_vmid: float) -> np.ndarray:
+    """Cells whose operating point reads 1, its stage-3 output above VMID, [row, column]."""
+    stage3 = _cell_array("op_stage3", op_stage3)
+    if not math.isfinite(op_vmid):
+        raise MeasureError(f"operating point VMID is not finite: {op_vmid!r}")
+    return stage3 > op_vmid
+
+
 def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = None, marginal=None) -> np.ndarray:
     """Bits that read the sign of their cell's operating point, [row, column].
 
@@ -448,13 +456,11 @@ def op_agreement(values: np.ndarray, op_stage3=None, op_vmid: float | None = Non
         return np.ones(values.shape, dtype=bool)
     if not all(given):
         raise MeasureError("the operating point check needs op_stage3, op_vmid and the marginal cells")
-    stage3 = _cell_array("op_stage3", op_stage3)
-    if not math.isfinite(op_vmid):
-        raise MeasureError(f"operating point VMID is not finite: {op_vmid!r}")
+    reads_one = op_reads_one(op_stage3, op_vmid)
     marginal = np.asarray(marginal)
     if marginal.shape != (ROWS, COLUMNS) or marginal.dtype != bool:
         raise MeasureError(f"marginal cells must be a boolean array of shape {(ROWS, COLUMNS)}")
-    return marginal | (values == (stage3 > op_vmid))
+    return marginal | (values == reads_one)
 
 
 def settled_cells(read: Read, row_rises: np.ndarray, op_stage3=None, op_vmid: float | None = None) -> np.ndarray:
@@ -465,12 +471,12 @@ def settled_cells(read: Read, row_rises: np.ndarray, op_stage3=None, op_vmid: fl
     """
     if op_stage3 is None or op_vmid is None:
         return np.ones((ROWS, COLUMNS), dtype=bool)
-    stage3 = _cell_array("op_stage3", op_stage3)
+    reads_one = op_reads_one(op_stage3, op_vmid)
     at = np.asarray(row_rises, dtype=float) - ROW_LEAD
     early = np.array([[sample(read.time, read.stage3[row, column], at[row]) for column in range(COLUMNS)]
                       for row in range(ROWS)])
     vmid = sample(read.time, read.nodes["vmid"], at)
-    return (early > vmid[:, np.newaxis]) == (stage3 > op_vmid)
+    return (early > vmid[:, np.newaxis]) == reads_one
 
 
 def misreads(figures: Figures) -> list[Misread]:
