@@ -27,14 +27,15 @@ GENERATED_BY = "make enroll (benches/macro.py --enroll), from the macro bench at
 IDLE_TAIL_US = 2.1
 
 LEVELS_ABOVE = ["spice/akaveil_macro.spice"]
-BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vnw": "xmacro.vnw"}
+BIAS_NODES = {"vbp": "xmacro.vbp", "vbias": "xmacro.vbias", "vmid": "xmacro.vmid", "vnw": "xmacro.vnw",
+              "vpw": "xmacro.vpw"}
 FINGERPRINT_CELLS = [(0, 0), (7, 7), (15, 15)]
 
 # One-cell bench
 # The noise at V2 is integrated from 1 Hz to 10 GHz, far past the V2 pole (about
 # 45 kHz in a hand run at tt without mismatch), and the bench refuses a run whose
 # top decade still carries 1% of the noise power.
-CELL_PORTS = {"VVDD": "vvdd", "VSS": "0", "VNW": "vnw", "ROW": "0", "READ": "read"}
+CELL_PORTS = {"VVDD": "vvdd", "VSS": "0", "VNW": "vnw", "VPW": "vpw", "ROW": "0", "READ": "read"}
 NOISE_BAND_HZ = (1.0, 1e10)
 BAND_TAIL_FRACTION = 0.01
 GAIN_FLATNESS = 0.01
@@ -272,7 +273,7 @@ def open_cell(netlist_text):
 READ_LOAD = "xread read 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45"
 
 
-def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw, name="cell", commands=()):
+def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw, vpw, name="cell", commands=()):
     low, high = NOISE_BAND_HZ
     lines = ["* akaveil one-cell gain and noise", f'.include "{header}"', f'.include "{netlist}"']
     lines += cell_lines + [load_line]
@@ -283,7 +284,7 @@ def cell_deck(header, netlist, cell_lines, load_line, vvdd, vnw, name="cell", co
     # Driven from VM1 at DC, the copy's own mismatch would put stage 2 off its
     # trip point and read a lower gain.
     lines += ["vinject inj vm1 dc 0 ac 1", "ccouple inj g2 1", "lbias v2 g2 1e12"]
-    lines += [f"vrail vvdd 0 {vvdd:.9g}", f"vwell vnw 0 {vnw:.9g}"]
+    lines += [f"vrail vvdd 0 {vvdd:.9g}", f"vwell vnw 0 {vnw:.9g}", f"vpwell vpw 0 {vpw:.9g}"]
 
     # Measure gain and noise without KLU, which breaks .noise
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -380,10 +381,10 @@ def op_state(values, naming):
         return np.array([[value(naming.cell(r, c, node)) for c in range(COLUMNS)] for r in range(ROWS)])
 
     print_fingerprint = measure.fingerprint(*(value(naming.cell(r, c, "vm1")) for r, c in FINGERPRINT_CELLS),
-                                            value(vvdd_node(0)), value(BIAS_NODES["vnw"]))
+                                            value(vvdd_node(0)), value(BIAS_NODES["vnw"]), value(BIAS_NODES["vpw"]))
     return {"vm1": cells("vm1"), "v2": cells("v2"), "stage3": cells("v3"), "vmid": value(BIAS_NODES["vmid"]),
             "vvdd": np.array([value(vvdd_node(c)) for c in range(COLUMNS)]), "vnw": value(BIAS_NODES["vnw"]),
-            "fingerprint": print_fingerprint, "values": values}
+            "vpw": value(BIAS_NODES["vpw"]), "fingerprint": print_fingerprint, "values": values}
 
 
 def operating_point(header, netlist, folder, vdd, temp, naming):
@@ -419,8 +420,8 @@ def model_parameters(corner, seed, vdd, temp, op, cell, step_cell, typical):
             "temp_operating_point": model_point(op["steps"]["temp"], step_cell["temp"]), "typical": typical}
 
 
-def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw, name="cell", commands=()):
-    deck = cell_deck(header, netlist, open_cell(netlist_text), READ_LOAD, vvdd, vnw, name, commands)
+def cell_bench(header, netlist, folder, netlist_text, vvdd, vnw, vpw, name="cell", commands=()):
+    deck = cell_deck(header, netlist, open_cell(netlist_text), READ_LOAD, vvdd, vnw, vpw, name, commands)
     text, cpu = run_ngspice(deck, folder, name)
     gain, noise = cell_results(text, folder / f"{name}_{AC_SUFFIX}", folder / f"{name}_{NOISE_SUFFIX}")
     return {"gain": gain, "noise": noise, "cpu": cpu}
@@ -431,7 +432,7 @@ def step_cells(header, netlist, folder, netlist_text, op, vdd, temp):
     cells = {}
     for name, (_, cell_commands) in step_commands(vdd, temp).items():
         state = op["steps"][name]
-        cells[name] = cell_bench(header, netlist, folder, netlist_text, state["vvdd"][0], state["vnw"],
+        cells[name] = cell_bench(header, netlist, folder, netlist_text, state["vvdd"][0], state["vnw"], state["vpw"],
                                  f"cell_{name}", cell_commands)
     return cells
 
@@ -496,10 +497,10 @@ def transient(header, netlist, folder, netlist_text, naming):
 def transient_agreement(waves, op_values, at, naming):
     """Worst difference in mV between the transient at a time and the operating point.
 
-    The nodes are VM1 of the fingerprint cells, every VVDD and VNW.
+    The nodes are VM1 of the fingerprint cells, every VVDD, VNW and VPW.
     """
     probes = [naming.cell(r, c, "vm1") for r, c in FINGERPRINT_CELLS] + [vvdd_node(c) for c in range(COLUMNS)]
-    probes.append(BIAS_NODES["vnw"])
+    probes += [BIAS_NODES["vnw"], BIAS_NODES["vpw"]]
     worst = 0.0
     for node in probes:
         name = f"v({node})"
@@ -593,7 +594,7 @@ def main(argv=None):
         netlist_text = Path(netlist).read_text()
         naming = column_naming(netlist_text)
         op = operating_point(header, netlist, folder, vdd, temp, naming)
-        cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd"][0], op["vnw"])
+        cell = cell_bench(header, netlist, folder, netlist_text, op["vvdd"][0], op["vnw"], op["vpw"])
         step_cell = step_cells(header, netlist, folder, netlist_text, op, vdd, temp)
 
         # Judge each cell by its margin, referred through stage 3 where that stage is linear

@@ -26,9 +26,9 @@ IDLE_DELAY = 1e-6
 IDLE_SPAN = 1e-6
 
 # Rails that set the cells' state, judged by the median rule
-RAIL_LABELS = ("vbp", "vbias", "vnw") + tuple(f"vvdd{column}" for column in range(COLUMNS))
+RAIL_LABELS = ("vbp", "vbias", "vnw", "vpw") + tuple(f"vvdd{column}" for column in range(COLUMNS))
 NODE_LABELS = RAIL_LABELS + ("vmid",)
-FINGERPRINT_NAMES = ("vm1_r0_c0", "vm1_r7_c7", "vm1_r15_c15", "vvdd_c0", "vnw")
+FINGERPRINT_NAMES = ("vm1_r0_c0", "vm1_r7_c7", "vm1_r15_c15", "vvdd_c0", "vnw", "vpw")
 
 
 class MeasureError(Exception):
@@ -704,9 +704,9 @@ def block_current_ua(time, currents: Sequence, start: float, stop: float) -> flo
 # Die fingerprint
 
 def fingerprint(vm1_r0_c0: float, vm1_r7_c7: float, vm1_r15_c15: float, vvdd_c0: float,
-                vnw: float) -> dict[str, float]:
+                vnw: float, vpw: float) -> dict[str, float]:
     """Die fingerprint in mV from node voltages in volts."""
-    volts = (vm1_r0_c0, vm1_r7_c7, vm1_r15_c15, vvdd_c0, vnw)
+    volts = (vm1_r0_c0, vm1_r7_c7, vm1_r15_c15, vvdd_c0, vnw, vpw)
     if not all(math.isfinite(value) for value in volts):
         raise MeasureError(f"fingerprint voltages are not finite: {volts}")
     return {name: value * 1e3 for name, value in zip(FINGERPRINT_NAMES, volts)}

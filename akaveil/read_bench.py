@@ -21,6 +21,7 @@ from akaveil import macro_bench, measure, timing, waveforms
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
 FORCED_ROW = 7
+RAILS = ("vbias", "vbleed", "vmid", "vnw", "vpw")
 LATCH = ROOT / "spice" / "akaveil_latch.spice"
 
 # Line drive, as the sequencer's bridges drive the macro
@@ -308,7 +309,7 @@ def pwl(changes: Sequence[tuple[float, int]]) -> str:
 def rails_deck(header: str, netlist: str) -> str:
     lines = ["* akaveil read bench awake rails", f'.include "{header}"', f'.include "{netlist}"']
     lines += ["xreference vdda 0 en vbp loop loop akaveil_reference",
-              "xbias vdda 0 en vbp vbias vmid vbleed vnw akaveil_bias",
+              "xbias vdda 0 en vbp vbias vmid vbleed vnw vpw akaveil_bias",
               "vdda vdda 0 {vdd}", "ven en 0 {vdd}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -320,12 +321,12 @@ def column_deck(header: str, netlist: str, rails: dict[str, float], changes: dic
 
     # Place the column first. This deck holds one column alone, so its draw is
     # another die than the macro's, and its cells are not the enrolled key's.
-    lines.append(f"xcolumn vdda 0 en_b vbias vbleed vmid vnw {rows} pre strobe bit akaveil_column")
+    lines.append(f"xcolumn vdda 0 en_b vbias vbleed vmid vnw vpw {rows} pre strobe bit akaveil_column")
     lines.append(f"xdrivers vddd 0 en {inputs} pre_in strobe_in en_b {rows} pre strobe akaveil_drivers")
 
     # Supplies and the awake rails
     lines += ["vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "ven en 0 {vdd}"]
-    lines += [f"v{name} {name} 0 {rails[name]:.9g}" for name in ("vbias", "vbleed", "vmid", "vnw")]
+    lines += [f"v{name} {name} 0 {rails[name]:.9g}" for name in RAILS]
 
     # Drive the inputs through the source resistance
     for name, wave in changes.items():
@@ -744,10 +745,10 @@ def latch_offset(session: Session, devices: list[tuple[str, str, float, float]])
 def awake_rails(header: str, netlist: str, folder: Path) -> tuple[dict[str, float], float]:
     session = Session(rails_deck(header, netlist), folder, "rails")
     try:
-        values = session.values("op", "print v(vbias) v(vbleed) v(vmid) v(vnw)")
+        values = session.values("op", "print " + " ".join(f"v({name})" for name in RAILS))
     finally:
         cpu = session.close()
-    return {name: value_of(values, f"v({name})") for name in ("vbias", "vbleed", "vmid", "vnw")}, cpu
+    return {name: value_of(values, f"v({name})") for name in RAILS}, cpu
 
 
 def column_state(session: Session, column: Column) -> dict[str, np.ndarray | float]:
@@ -872,7 +873,7 @@ def run(header: str, netlist: str, folder: Path, vdd: float) -> list[tuple[str, 
     # Read the column, then judge each cell against its operating point
     column_read = read_column(header, netlist, folder, column, rails, parameters, vdd)
     state = column_read["state"]
-    cell = macro_bench.cell_bench(header, netlist, folder, netlist_text, state["vvdd"], rails["vnw"])
+    cell = macro_bench.cell_bench(header, netlist, folder, netlist_text, state["vvdd"], rails["vnw"], rails["vpw"])
     margins = column_margins(state, rails["vmid"], cell["gain"])
     marginal = measure.marginal_cells(np.repeat(margins[:, np.newaxis], measure.COLUMNS, axis=1),
                                       cell["noise"])[:, 0]

@@ -7,8 +7,8 @@
 .include spice/akaveil_bias.spice
 
 xreference vdda 0 EN VBP LOOP LOOP akaveil_reference
-xbias vdda 0 EN VBP VBIAS VMID VBLEED VNW akaveil_bias
-xcolumn vdda 0 EN_B VBIAS VBLEED VMID VNW ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 PRE STROBE BIT akaveil_column
+xbias vdda 0 EN VBP VBIAS VMID VBLEED VNW VPW akaveil_bias
+xcolumn vdda 0 EN_B VBIAS VBLEED VMID VNW VPW ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 PRE STROBE BIT akaveil_column
 
 vdda vdda 0 {vdd}
 

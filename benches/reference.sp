@@ -10,7 +10,7 @@ ven en_drive 0 dc {vdd} pwl(0 0 200n {vdd} 5u {vdd} 5.001u 0 7u 0 7.001u {vdd})
 ren en_drive en 1k
 
 xref vdda_ref 0 en vbp loop_out loop_in akaveil_reference
-xbias vdda_bias 0 en vbp vbias vmid vbleed vnw akaveil_bias
+xbias vdda_bias 0 en vbp vbias vmid vbleed vnw vpw akaveil_bias
 
 * place the Tian probe at the loop break
 vprobe loop_in loop_out dc 0 ac 1

@@ -49,11 +49,11 @@ cload15 BIT15 0 5f
 .options klu
 .control
 set num_threads=1
-save v(xmacro.vbias) v(xmacro.vbleed) v(xmacro.vmid) v(xmacro.vnw) v(xmacro.xcol0.vvdd) v(xmacro.xcol1.vvdd) v(xmacro.xcol2.vvdd) v(xmacro.xcol3.vvdd) v(xmacro.xcol4.vvdd) v(xmacro.xcol5.vvdd) v(xmacro.xcol6.vvdd) v(xmacro.xcol7.vvdd) v(xmacro.xcol8.vvdd) v(xmacro.xcol9.vvdd) v(xmacro.xcol10.vvdd) v(xmacro.xcol11.vvdd) v(xmacro.xcol12.vvdd) v(xmacro.xcol13.vvdd) v(xmacro.xcol14.vvdd) v(xmacro.xcol15.vvdd)
+save v(xmacro.vbias) v(xmacro.vbleed) v(xmacro.vmid) v(xmacro.vnw) v(xmacro.vpw) v(xmacro.xcol0.vvdd) v(xmacro.xcol1.vvdd) v(xmacro.xcol2.vvdd) v(xmacro.xcol3.vvdd) v(xmacro.xcol4.vvdd) v(xmacro.xcol5.vvdd) v(xmacro.xcol6.vvdd) v(xmacro.xcol7.vvdd) v(xmacro.xcol8.vvdd) v(xmacro.xcol9.vvdd) v(xmacro.xcol10.vvdd) v(xmacro.xcol11.vvdd) v(xmacro.xcol12.vvdd) v(xmacro.xcol13.vvdd) v(xmacro.xcol14.vvdd) v(xmacro.xcol15.vvdd)
 tran 5n 6u
 
 * overshoot past the final value and the last exit from a 1% band, after EN
-foreach node xmacro.vbias xmacro.vbleed xmacro.vmid xmacro.vnw xmacro.xcol0.vvdd xmacro.xcol1.vvdd xmacro.xcol2.vvdd xmacro.xcol3.vvdd xmacro.xcol4.vvdd xmacro.xcol5.vvdd xmacro.xcol6.vvdd xmacro.xcol7.vvdd xmacro.xcol8.vvdd xmacro.xcol9.vvdd xmacro.xcol10.vvdd xmacro.xcol11.vvdd xmacro.xcol12.vvdd xmacro.xcol13.vvdd xmacro.xcol14.vvdd xmacro.xcol15.vvdd
+foreach node xmacro.vbias xmacro.vbleed xmacro.vmid xmacro.vnw xmacro.vpw xmacro.xcol0.vvdd xmacro.xcol1.vvdd xmacro.xcol2.vvdd xmacro.xcol3.vvdd xmacro.xcol4.vvdd xmacro.xcol5.vvdd xmacro.xcol6.vvdd xmacro.xcol7.vvdd xmacro.xcol8.vvdd xmacro.xcol9.vvdd xmacro.xcol10.vvdd xmacro.xcol11.vvdd xmacro.xcol12.vvdd xmacro.xcol13.vvdd xmacro.xcol14.vvdd xmacro.xcol15.vvdd
   meas tran final find v($node) at=5.9u
   meas tran peak max v($node) from=200n to=5.9u
   * Clamp at zero, because the sampled peak can fall a few uV short of the

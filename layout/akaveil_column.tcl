@@ -16,10 +16,19 @@ set grid(link_pitch) 0.80
 set grid(link_width) 0.40
 set grid(bus_pitch) 1.20
 set grid(bus_width) 0.60
-set grid(margin) 1.00
+# Room on the left for the deep n-well ring
+set grid(margin) 1.60
 set grid(device_gap) 0.50
 set grid(cell_pitch) 1.20
 set grid(row_gap) 0.40
+
+# Deep n-well rules (um)
+# Ring overlap outside and inside the deep n-well edge (nwell.5a, 7), p-tap to
+# n-well (diff/tap.11), any other n-well to deep n-well (nwell.7)
+set rule(ring_outside) 0.40
+set rule(ring_inside) 1.03
+set rule(ptap_nwell) 0.13
+set rule(dnwell_nwell) 4.5
 
 # Row line of each cell, indexed by cell position
 for {set row 0} {$row < 16} {incr row} { set row_line($row) ROW$row }
@@ -343,10 +352,12 @@ proc tap_strip {kind model x1 x2 y {pitch 0} {slots 0}} {
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
 }
 
-# Draw a planned block into the edit cell and return its tracks and size
+# Draw a planned block into the edit cell and return its tracks, its height
+# and the top of its n-well
 proc draw_block {rows shared_gate width} {
     global grid
     set y 0.0
+    set well_top 0.0
     set all_tracks {}
     set count [llength $rows]
     for {set index 0} {$index < $count} {incr index} {
@@ -404,6 +415,7 @@ proc draw_block {rows shared_gate width} {
             set sd_tracks [draw_tracks $sd_channel $sd_nets $width]
             tap_strip p $model [expr {$grid(margin) - 0.4}] [expr {[dict get $row tap_x] + 0.3}] $tap_y [dict get $row pitch] [llength [dict get $row devices]]
             rect nwell [expr {$grid(margin) - 0.8}] [expr {$diff_top - $pad_depth - 0.25}] [expr {[dict get $row tap_x] + 0.7}] [expr {$tap_y + 0.6}]
+            set well_top [expr {max($well_top, $tap_y + 0.6)}]
             set y_next [dict get $sd_channel top]
         }
         lappend all_tracks {*}$sd_tracks
@@ -459,7 +471,7 @@ proc draw_block {rows shared_gate width} {
         }
         if {$kind eq "p"} { set y [expr {$y_next + $grid(row_gap)}] }
     }
-    return [list $all_tracks $y]
+    return [list $all_tracks $y $well_top]
 }
 
 # Links join the tracks of one net across channels
@@ -542,6 +554,7 @@ set cell(vvdd_y) 9.20
 set cell(vnw_y) 9.80
 set cell(height) 10.10
 set cell(track_x) 0.60
+set cell(slots) 6
 
 # Poly columns sit right of the gates, away from the drain straps
 set cell(poly_shift) 0.09
@@ -562,7 +575,8 @@ proc vstrap {layer x y1 y2} {
     rect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# A dummy cell has every device shorted to VSS, so that LVS drops it
+# A dummy cell has drain, gate and source of every device on VSS, so that LVS
+# drops it whatever its body
 proc dummy_devices {devices} {
     set shorted {}
     dict for {name device} $devices {
@@ -572,21 +586,36 @@ proc dummy_devices {devices} {
     return $shorted
 }
 
+# Deep n-well with an n-well ring that straddles its edge
+proc dnwell_ring {left bottom right top} {
+    global rule
+    rect dnwell $left $bottom $right $top
+    set x1 [expr {$left - $rule(ring_outside)}]
+    set y1 [expr {$bottom - $rule(ring_outside)}]
+    set x2 [expr {$right + $rule(ring_outside)}]
+    set y2 [expr {$top + $rule(ring_outside)}]
+    rect nwell $x1 $y1 $x2 [expr {$bottom + $rule(ring_inside)}]
+    rect nwell $x1 [expr {$top - $rule(ring_inside)}] $x2 $y2
+    rect nwell $x1 $y1 [expr {$left + $rule(ring_inside)}] $y2
+    rect nwell [expr {$right - $rule(ring_inside)}] $y1 $x2 $y2
+}
+
 # Draw one cell into the edit cell
 #
 # NMOS row: sw, 3a, 3b, 2, 1 and a shorted unit device; PMOS row the same
 # without sw. Stage 2 sits left of stage 1, so V2 leaves to the left and never
 # crosses VM1. Every unit slot joins its NMOS and PMOS gates in poly and its
-# two drains with a metal-2 strap. With dummy set, every net is tied to VSS
-# and the top supply track is VSS.
+# two drains with a metal-2 strap. The NMOS tap strip is VPW. With dummy set,
+# every signal net is tied to VSS and the top supply track is VSS.
 proc draw_cell {name devices dummy} {
     global grid cell bus_x
     set pitch $grid(cell_pitch)
     set shift $cell(poly_shift)
-    set spare [dict create name xspare_n model nfet_01v8 w 1 l 0.15 nets {VSS VSS VSS VSS}]
+    set spare [dict create name xspare_n model nfet_01v8 w 1 l 0.15 nets {VSS VSS VSS VPW}]
     set n_slots [concat [pick $devices {xsw xn3a xn3b xn2 xn1}] [list $spare]]
     set p_slots [concat [pick $devices {xp3a xp3b xp2 xp1}] [list [dict create name xspare_p model pfet_01v8 w 1 l 0.15 nets {VSS VSS VSS VNW}]]]
     set slots [llength $n_slots]
+    if {$slots != $cell(slots)} { error "$name has $slots NMOS slots, the deep n-well is sized for $cell(slots)" }
     set top_net [expr {$dummy ? "VSS" : "VVDD"}]
     set right_x [expr {$grid(margin) + $slots * $pitch}]
     set tap_x [expr {$right_x + 0.6}]
@@ -600,14 +629,20 @@ proc draw_cell {name devices dummy} {
     foreach net [list VSS $top_net VNW] y [list $cell(vss_y) $cell(vvdd_y) $cell(vnw_y)] {
         rect m2 $cell(track_x) [expr {$y - 0.15}] [expr {$bus_x($net) + 0.4}] [expr {$y + 0.15}]
     }
-    tap_strip n nfet_01v8 [expr {$grid(margin) - 0.4}] [expr {$tap_x + 0.3}] $cell(ntap_y) $pitch $slots
+    tap_strip n nfet_01v8 $grid(margin) [expr {$tap_x + 0.3}] $cell(ntap_y) $pitch $slots
     tap_strip p pfet_01v8 [expr {$grid(margin) - 0.4}] [expr {$tap_x + 0.3}] $cell(ptap_y) $pitch $slots
-    foreach {tap_y track_y} [list $cell(ntap_y) $cell(vss_y) $cell(ptap_y) $cell(vnw_y)] {
+    foreach tap_y [list $cell(ntap_y) $cell(ptap_y)] {
         rect mcon [expr {$tap_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.085}]
         rect m1 [expr {$tap_x - 0.16}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.16}] [expr {$tap_y + 0.2}]
-        stub $tap_x $tap_y $track_y
-        via1_at $tap_x $track_y
     }
+    stub $tap_x $cell(ptap_y) $cell(vnw_y)
+    via1_at $tap_x $cell(vnw_y)
+
+    # VPW track from the NMOS tap strip out to its bus
+    # It leaves from the strip's right end, so the matching windows of stages 1
+    # and 2 stay as they were.
+    via1_at $tap_x $cell(ntap_y)
+    rect m2 [expr {$tap_x - 0.13}] [expr {$cell(ntap_y) - 0.15}] [expr {$bus_x(VPW) + 0.4}] [expr {$cell(ntap_y) + 0.15}]
     set p_top [expr {$cell(p_bottom) + 1.0}]
     rect nwell [expr {$grid(margin) - 0.8}] [expr {$cell(p_bottom) - 0.7}] [expr {$tap_x + 0.7}] [expr {$cell(ptap_y) + 0.6}]
 
@@ -708,7 +743,7 @@ proc draw_cell {name devices dummy} {
         rect m2 $cell(read_x) [expr {$cell(read_y) - 0.11}] $sw_source [expr {$cell(read_y) + 0.11}]
         rect m1 [expr {$sw_source - 0.115}] [expr {$cell(n_bottom) + 0.3}] [expr {$sw_source + 0.115}] [expr {$cell(row_y) + 0.115}]
     }
-    return [list [list VSS $cell(vss_y)] [list $top_net $cell(vvdd_y)] [list VNW $cell(vnw_y)]]
+    return [list [list VSS $cell(vss_y)] [list $top_net $cell(vvdd_y)] [list VNW $cell(vnw_y)] [list VPW $cell(ntap_y)]]
 }
 
 # Latch rows: the input pair is split in two fingers each, ABBA, with a dummy
@@ -770,15 +805,15 @@ proc follower_rows {devices} {
 
 
 # Column buses beyond the devices, left to right; READ runs over the row switches
-set buses {VSS VVDD VNW VDDA EN_B READ}
-set right_buses {VSS VVDD VNW VDDA EN_B}
+set buses {VSS VVDD VNW VPW VDDA EN_B READ}
+set right_buses {VSS VVDD VNW VPW VDDA EN_B}
 
 # Plan the latch and follower, then size the column
 #
 # The latch's devices start right of the READ bus, the VMIDL link and their
 # shields, so that no latch track but READ's, VMIDL's and a VSS tie reaches
 # under them.
-set grid(latch_margin) 4.8
+set grid(latch_margin) [expr {$grid(margin) + 3.8}]
 proc with_latch_margin {script} {
     global grid
     set saved $grid(margin)
@@ -789,7 +824,18 @@ proc with_latch_margin {script} {
 }
 lassign [with_latch_margin {plan_block [latch_rows $latch_devices] 0}] latch_plan latch_width latch_axis
 lassign [plan_block [follower_rows $follower_devices] 0] follower_plan follower_width
-set cell_width [expr {$grid(margin) + 6 * $grid(cell_pitch) + 1.2}]
+
+# Deep n-well edges
+# The sides and the bottom lie 1.16 um outside the cells' NMOS tap strip. The
+# top lies 0.4 um inside the upper dummy's PMOS strip, which is the top of the
+# ring. Bottom and top are taken from the lower and upper dummy's origin.
+set tap_end [expr {$grid(margin) + $cell(slots) * $grid(cell_pitch) + 0.9}]
+set dnwell(left) [expr {$grid(margin) - $rule(ptap_nwell) - $rule(ring_inside)}]
+set dnwell(right) [expr {$tap_end + $rule(ptap_nwell) + $rule(ring_inside)}]
+set dnwell(low) [expr {$cell(ntap_y) - 0.2 - $rule(ptap_nwell) - $rule(ring_inside)}]
+set dnwell(high) [expr {$cell(ptap_y) + 0.6 - $rule(ring_outside)}]
+if {$dnwell(left) < $rule(ring_outside)} { error "deep n-well ring crosses the left edge" }
+set cell_width [expr {$dnwell(right) + $rule(ring_outside)}]
 set device_width [expr {max($cell_width, $latch_width, $follower_width, 17.0)}]
 set bus_x0 [expr {$device_width + 1.0}]
 set index 0
@@ -809,7 +855,7 @@ proc block_cell {name plan shared width link_start {places {}} {shields {}}} {
     global marks buses grid
     array unset marks
     load $name
-    lassign [draw_block $plan $shared $width] tracks height
+    lassign [draw_block $plan $shared $width] tracks height well_top
     set links [draw_links $tracks $buses $link_start $places]
     if {[llength $shields] > 0} {
         set tie [track_of [lsort -index 1 -real $tracks] VSS]
@@ -821,7 +867,7 @@ proc block_cell {name plan shared width link_start {places {}} {shields {}}} {
         }
     }
     finish_tracks $tracks
-    return [list $tracks $height $links]
+    return [list $tracks $height $links $well_top]
 }
 
 set cell_tracks [draw_cell akaveil_cell $cell_devices 0]
@@ -851,7 +897,7 @@ foreach left {CKB STROBE Q} right {BIT QB -} {
     if {$right ne "-"} { dict set places $right [expr {2 * $latch_axis - $x}] }
     incr index
 }
-lassign [with_latch_margin {block_cell akaveil_latch $latch_plan 0 $width $bus_x(READ) $places $shields}] latch_tracks latch_height latch_links
+lassign [with_latch_margin {block_cell akaveil_latch $latch_plan 0 $width $bus_x(READ) $places $shields}] latch_tracks latch_height latch_links latch_well_top
 set latch_marks [array get marks]
 array unset mirror
 lassign [block_cell akaveil_follower $follower_plan 0 $width [expr {$grid(margin) + 0.4}]] follower_tracks follower_height follower_links
@@ -903,6 +949,9 @@ identify xlatch
 lappend placed [list latch $y $latch_tracks]
 set latch_y $y
 set y [expr {$y + $latch_height + 1.0}]
+
+# Keep the latch's n-well 4.5 um below the deep n-well
+set y [expr {max($y, $latch_y + $latch_well_top + $rule(dnwell_nwell) - $dnwell(low))}]
 place akaveil_cell_dummy $y
 identify xdummy_low
 lappend placed [list dummy $y $dummy_tracks]
@@ -920,6 +969,11 @@ identify xdummy_high
 lappend placed [list dummy $y $dummy_tracks]
 set dummy_high_y $y
 set y [expr {$y + $dummy_height + 1.0}]
+
+# Deep n-well under the dummies and cells
+# Every cell's PMOS strip joins the ring at both sides, so the isolated p-well
+# is split into one island per NMOS row, each tied to VPW by its own track.
+dnwell_ring $dnwell(left) [expr {$dummy_low_y + $dnwell(low)}] $dnwell(right) [expr {$dummy_high_y + $dnwell(high)}]
 place akaveil_follower $y
 identify xfollower
 lappend placed [list follower $y $follower_tracks]
@@ -946,9 +1000,11 @@ set bus_top(EN_B) [expr {$follower_y + $follower_height}]
 set bus_bottom(EN_B) 0
 set bus_top(READ) [expr {$cell_y(15) + $cell(read_y) + 0.2}]
 set bus_top(VNW) [expr {$dummy_high_y + $dummy_height}]
+set bus_top(VPW) $bus_top(VNW)
 set bus_bottom(VSS) 0
 set bus_bottom(VDDA) 0
 set bus_bottom(VNW) [expr {$dummy_low_y}]
+set bus_bottom(VPW) $dummy_low_y
 set bus_bottom(READ) [expr {$latch_y + [lindex [lsort -real [lmap track $latch_tracks {expr {[lindex $track 0] eq "READ" ? [lindex $track 1] : 1e9}}]] 0] - 0.2}]
 set bus_bottom(VVDD) [expr {$dummy_low_y}]
 foreach net $buses {
@@ -1011,7 +1067,9 @@ foreach net {VBIAS VBLEED} {
 foreach net {VSS VDDA EN_B} {
     port_label $net m3 $bus_x($net) 0.3
 }
-port_label VNW m3 $bus_x(VNW) [expr {$bus_bottom(VNW) + 0.3}]
+foreach net {VNW VPW} {
+    port_label $net m3 $bus_x($net) [expr {$bus_bottom($net) + 0.3}]
+}
 
 # Write the layout
 select top cell

@@ -1,5 +1,5 @@
 * akaveil_bias
-.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VBLEED VNW
+.subckt akaveil_bias VDDA VSS EN VBP VBIAS VMID VBLEED VNW VPW
 
 * enable inverter
 xeinp EN_B EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -141,88 +141,88 @@ xfrep7_4 FREP7_3 VBIAS FREP7_4 VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1
 xfrep7_5 FREP7_4 VBIAS VREP VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xsrep7 VREP VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VMID, trip point of 40 inverters of 24 unit pairs, PMOS in VNW
+* VMID, trip point of 40 inverters of 24 unit pairs, PMOS in VNW, NMOS in VPW
 * Every latch precharges READ and its own reference VMIDL from here, so an
 * error of VMID at the end of the precharge is common to both latch inputs.
-xnvmid0 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid0 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid0 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid1 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid1 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid1 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid2 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid2 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid2 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid3 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid3 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid3 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid4 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid4 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid4 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid5 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid5 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid5 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid6 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid6 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid6 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid7 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid7 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid7 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid8 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid8 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid8 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid9 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid9 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid9 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid10 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid10 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid10 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid11 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid11 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid11 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid12 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid12 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid12 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid13 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid13 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid13 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid14 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid14 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid14 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid15 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid15 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid15 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid16 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid16 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid16 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid17 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid17 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid17 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid18 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid18 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid18 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid19 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid19 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid19 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid20 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid20 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid20 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid21 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid21 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid21 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid22 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid22 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid22 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid23 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid23 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid23 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid24 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid24 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid24 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid25 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid25 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid25 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid26 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid26 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid26 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid27 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid27 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid27 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid28 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid28 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid28 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid29 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid29 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid29 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid30 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid30 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid30 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid31 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid31 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid31 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid32 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid32 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid32 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid33 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid33 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid33 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid34 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid34 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid34 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid35 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid35 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid35 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid36 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid36 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid36 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid37 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid37 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid37 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid38 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid38 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid38 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
-xnvmid39 VMID VMID VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
+xnvmid39 VMID VMID VSS VPW sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 xpvmid39 VMID VMID VREP VNW sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25
 * about 1 pF against the charge of 16 read lines at each precharge
 xcmid VMID VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
@@ -242,6 +242,26 @@ xsnw1 VNW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd
 xsnw2 VNW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnw3 VNW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* VPW target, one low-threshold NMOS Vgs under a native diode
+* The Vgs is highest at ss_cold and lowest at ff_hot, and the diode takes back
+* most of the follower's own Vgs.
+xppw1 SPW VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppw2 VPT VBP SPW VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpw VPT VPT VPN VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* W/L of 80 puts VPW at 0.37 to 0.38 V at ss_cold and 0.31 V at ff_hot. A
+* low-threshold device reaches that with a small gate, so VPT is up within
+* 1 us of EN. Ten fingers, one device.
+xdpw VPN VPN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=5.8 pd=11.6 ps=11.6
+
+* VPW follower, native, drives the isolated p-well of every cell and of the VMID bank
+xhpw DPW EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfpw DPW VPT VPW VSS sky130_fd_pr__nfet_03v3_nvt w=1.26 l=0.9 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* VPW sink, 4 bleed units, which also lifts the follower's Vgs by about 40 mV
+xspw0 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspw1 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspw2 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspw3 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * power-down clamps
 xoff0 VBIAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff1 VBLEED EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -251,5 +271,7 @@ xoff5 VT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xoff6 VNW EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff7 KICK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff8 KICKB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff10 VPN EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff11 VPW EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff9 KS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends akaveil_bias

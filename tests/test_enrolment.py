@@ -9,7 +9,7 @@ from akaveil import enrolment
 from akaveil.enrolment import EnrolmentError, Entry
 
 GENERATOR = "make enroll (benches/macro.py --enroll)"
-FINGERPRINT = {"vm1_r0_c0": 210.1234, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.875, "vvdd_c0": 451.25, "vnw": 331.0625}
+FINGERPRINT = {"vm1_r0_c0": 210.1234, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.875, "vvdd_c0": 451.25, "vnw": 331.0625, "vpw": 362.5}
 CASES = Path(__file__).resolve().parent / "cases"
 MARGINS = [0.25 * (index % 9 - 4) for index in range(256)]
 TYPICAL = {"margins_mv": MARGINS, "noise_mv": 0.28}

@@ -194,10 +194,10 @@ def test_read_vectors_cover_the_rules():
 
 
 def test_operating_point_probes_the_well():
-    print("the operating point prints VNW, every VVDD and every cell's three stages, and no VPRE")
+    print("the operating point prints VNW, VPW, every VVDD and every cell's three stages, and no VPRE")
     probes = macro_bench.op_probes(DRAWN)
-    assert "xmacro.vnw" in probes
-    assert len(probes) == 256 * 3 + 16 + 4
+    assert "xmacro.vnw" in probes and "xmacro.vpw" in probes
+    assert len(probes) == 256 * 3 + 16 + 5
     deck = macro_bench.op_deck("/h.spice", "/n.spice", probes)
     assert "print v(xmacro.vnw)" in deck.splitlines()
     assert "print v(xmacro.xcol9.xcell4_v2)" in deck.splitlines()
@@ -226,20 +226,20 @@ def cell_deck_text():
     netlist = (CASES / "akaveil_cell.spice").read_text()
     cell = macro_bench.open_cell(netlist)
     load = macro_bench.READ_LOAD
-    return cell, load, macro_bench.cell_deck("/run/header.spice", "/run/netlist.spice", cell, load, 0.5612, 0.3387)
+    return cell, load, macro_bench.cell_deck("/run/header.spice", "/run/netlist.spice", cell, load, 0.5612, 0.3387, 0.3712)
 
 
 def test_cell_deck_opens_stage_2():
     print("the cell copy moves only stage 2's gate to G2 and keeps every other terminal")
     cell, load, _ = cell_deck_text()
     devices = {line.split()[0]: line.split()[1:5] for line in cell}
-    assert devices["xn1"] == ["vm1", "vm1", "0", "0"]
+    assert devices["xn1"] == ["vm1", "vm1", "0", "vpw"]
     assert devices["xp1"] == ["vm1", "vm1", "vvdd", "vnw"]
-    assert devices["xn2"] == ["v2", "g2", "0", "0"]
+    assert devices["xn2"] == ["v2", "g2", "0", "vpw"]
     assert devices["xp2"] == ["v2", "g2", "vvdd", "vnw"]
-    assert devices["xn3a"] == ["v3", "v2", "0", "0"]
+    assert devices["xn3a"] == ["v3", "v2", "0", "vpw"]
     assert devices["xp3b"] == ["v3", "v2", "vvdd", "vnw"]
-    assert devices["xsw"] == ["read", "0", "v3", "0"]
+    assert devices["xsw"] == ["read", "0", "v3", "vpw"]
     assert sum("g2" in line.split() for line in cell) == 2
     assert all("w=" in line and "ad=" in line for line in cell)
     assert load == "xread read 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45"
@@ -254,7 +254,7 @@ def test_cell_deck_runs_noise_on_one_thread_without_klu():
     assert "klu" not in deck.lower()
     assert lines.count("set num_threads=1") == 1
     assert not any(line.lower().startswith("set num_threads") and line != "set num_threads=1" for line in lines)
-    assert "vrail vvdd 0 0.5612" in lines and "vwell vnw 0 0.3387" in lines
+    assert "vrail vvdd 0 0.5612" in lines and "vwell vnw 0 0.3387" in lines and "vpwell vpw 0 0.3712" in lines
     assert "vinject inj vm1 dc 0 ac 1" in lines and "ccouple inj g2 1" in lines and "lbias v2 g2 1e12" in lines
     assert "noise v(v2) vinject dec 20 1 1e+10" in lines
     assert "ac dec 10 1 1e+10" in lines
@@ -263,9 +263,9 @@ def test_cell_deck_runs_noise_on_one_thread_without_klu():
 
 
 def test_open_cell_refuses_a_cell_it_cannot_open():
-    print("a cell without VNW, or without a stage-2 pair, fails")
+    print("a cell without VPW, or without a stage-2 pair, fails")
     netlist = (CASES / "akaveil_cell.spice").read_text()
-    old_ports = netlist.replace(".subckt akaveil_cell VVDD VSS VNW ROW READ", ".subckt akaveil_cell VVDD VSS ROW READ")
+    old_ports = netlist.replace(".subckt akaveil_cell VVDD VSS VNW VPW ROW READ", ".subckt akaveil_cell VVDD VSS VNW ROW READ")
     with pytest.raises(macro_bench.BenchError, match="ports"):
         macro_bench.open_cell(old_ports)
     no_pmos = "\n".join(line for line in netlist.splitlines() if not line.startswith("xp2 "))
@@ -366,7 +366,7 @@ def agreement_case(vvdd_step_mv, vnw_step_mv):
     time = np.array([0.0, 1e-6, 2e-6])
     op_values, waves = {}, {"time": time}
     probes = [DRAWN.cell(r, c, "vm1") for r, c in macro_bench.FINGERPRINT_CELLS]
-    probes += [macro_bench.vvdd_node(c) for c in range(16)] + ["xmacro.vnw"]
+    probes += [macro_bench.vvdd_node(c) for c in range(16)] + ["xmacro.vnw", "xmacro.vpw"]
     for index, node in enumerate(probes):
         op_values[f"v({node})"] = 0.3 + 0.01 * index
         waves[f"v({node})"] = np.full(3, 0.3 + 0.01 * index)
@@ -429,9 +429,9 @@ def run_bench(monkeypatch, folder, capsys, key, against=(), **read_options):
         name = f"v({DRAWN.cell(r, c, 'vm1')})"
         op_values[name] = 0.38
         waves[name] = np.full(read.time.shape, 0.38)
-    fingerprint = measure.fingerprint(0.38, 0.38, 0.38, 0.45, 0.33)
+    fingerprint = measure.fingerprint(0.38, 0.38, 0.38, 0.45, 0.33, 0.36)
     op = {"vm1": vm1, "v2": vm1 - 10 * offsets, "stage3": stage3, "vmid": 0.38,
-          "vvdd": np.full(16, 0.45), "vnw": 0.33, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
+          "vvdd": np.full(16, 0.45), "vnw": 0.33, "vpw": 0.36, "fingerprint": fingerprint, "values": op_values, "cpu": 1.0}
 
     # Move the rails by 1 mV in the model's steps and leave the cells
     op["steps"] = {name: dict(op, vvdd=np.full(16, 0.45 + step)) for name, step in (("supply", 1e-3), ("temp", -1e-3))}

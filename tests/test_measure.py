@@ -21,7 +21,7 @@ STOP = EN_FALL + 2.5e-6
 PRE_LEAD = 2 * PERIOD
 ROW_LEAD = 3 * PERIOD
 ROW_HOLD = PERIOD
-LEVELS = {"vbp": 1.25, "vbias": 0.95, "vmid": 0.38, "vnw": 0.33}
+LEVELS = {"vbp": 1.25, "vbias": 0.95, "vmid": 0.38, "vnw": 0.33, "vpw": 0.36}
 LEVELS.update({f"vvdd{column}": 0.45 for column in range(16)})
 READ_SWING = 0.02
 STAGE3_SWING = 0.2
@@ -971,13 +971,16 @@ def test_block_current():
 
 
 def test_fingerprint_compare():
-    print("fingerprint in mV with VNW, and comparison within 0.1 mV")
-    first = measure.fingerprint(0.2101, 0.2205, 0.1999, 0.4512, 0.3307)
+    print("fingerprint in mV with VNW and VPW, and comparison within 0.1 mV")
+    first = measure.fingerprint(0.2101, 0.2205, 0.1999, 0.4512, 0.3307, 0.3625)
     assert first == pytest.approx({"vm1_r0_c0": 210.1, "vm1_r7_c7": 220.5, "vm1_r15_c15": 199.9,
-                                   "vvdd_c0": 451.2, "vnw": 330.7})
+                                   "vvdd_c0": 451.2, "vnw": 330.7, "vpw": 362.5})
     close = dict(first, vm1_r7_c7=first["vm1_r7_c7"] + 0.08)
     far = dict(first, vvdd_c0=first["vvdd_c0"] - 0.25)
     well = dict(first, vnw=first["vnw"] + 0.15)
+    body = dict(first, vpw=first["vpw"] - 0.12)
+    worst, passed = measure.compare(first, body)
+    assert worst == pytest.approx(0.12) and not passed
     worst, passed = measure.compare(first, close)
     assert worst == pytest.approx(0.08) and passed
     worst, passed = measure.compare(first, far)
@@ -986,7 +989,7 @@ def test_fingerprint_compare():
     assert worst == pytest.approx(0.15) and not passed
     worst, passed = measure.compare(far, first, tolerance_mv=0.3)
     assert passed
-    for name in ("vvdd_c0", "vnw"):
+    for name in ("vvdd_c0", "vnw", "vpw"):
         partial = dict(first)
         del partial[name]
         with pytest.raises(MeasureError):
@@ -994,9 +997,9 @@ def test_fingerprint_compare():
         with pytest.raises(MeasureError):
             measure.compare(partial, first)
     with pytest.raises(MeasureError):
-        measure.fingerprint(0.2, math.nan, 0.2, 0.45, 0.33)
+        measure.fingerprint(0.2, math.nan, 0.2, 0.45, 0.33, 0.36)
     with pytest.raises(MeasureError):
-        measure.fingerprint(0.2, 0.2, 0.2, 0.45, math.inf)
+        measure.fingerprint(0.2, 0.2, 0.2, 0.45, 0.33, math.inf)
 
 
 @pytest.mark.parametrize(
