@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, a review of the first circuit and of the changed plan added C1 to C12, and a review of the drawn column's read added D1 to D7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, a review of the first circuit and of the changed plan added C1 to C12, and a review of the drawn column's read added D1 to D7. D8 was found in the macro bench's waveforms while D2 was worked. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At ss, 0 C a unit inverter carries 4 to 16 pA, so the stage-1 nodes settle with a time constant near 10 us and the read returns the start-up state.
      - serious
      - Every cell PMOS sits in the n-well VNW, forward biased by 0.2 to 0.33 V, and VVDD sits near 0.66 V at ss_cold. The cell NMOS stays at 0.15 um (see the note on forward-biased cells).
-     - cell_settling bench at every corner, wake_time, valid_bits and flipped_bits rows at ss_cold
+     - settling bench at every corner, wake_time, valid_bits and flipped_bits rows at ss_cold
      - covered
    * - C2
      - With 0.29 V of forward bias the plan's own figures give 6.2 to 7.0 us from EN to the first row at ss_cold.
@@ -172,8 +172,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D2
      - V2 is the slow node of the cell, and the settling budget watched VM1.
      - serious
-     - The settling bench is to measure V2 and V3, and the means are tried in order (wake without overshoot, NMOS forward bias, an equalizing switch, one stage-3 pair).
-     - wake_time and flipped_bits rows at ss_cold, and the macro bench's count of unsettled misreads
+     - The settling bench times V3 of four forced cells from EN (three times the noise and 3 mV against stage 3, each in both signs) and replaces the VM1 row. Every cell NMOS sits in an isolated p-well on VPW (0.34 to 0.38 V at ss_cold), drawn in a deep n-well. An equalizing switch and one stage-3 pair were tried on the settling bench and not built (see the note on stage 2 at ss_cold). The wake still overshoots, and the budget is missed at ss_cold by 4.8 and 0.2 us.
+     - settling bench at every corner (stage3_settle_budget stretch row), wake_time, valid_bits and flipped_bits rows at ss_cold, the macro bench's count of unsettled misreads
      - open
    * - D3
      - The precharge level depends on the previous row, because the READ lines share their charge with VPRE, and VPRE sat up to 9.9 mV below VMID.
@@ -202,6 +202,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D7
      - The latch fault reruns the 20-minute macro bench twice in CI.
      - serious
-     - The swapped latch inputs are aimed at read_misreads on the short read bench. That row still misses at ss_cold on one die, so the fault counts only once it is met, and it is listed as open until then.
-     - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run (26 minutes)
+     - The swapped latch inputs are aimed at read_misreads on the short read bench, which is met at every corner with VPW, so the fault counts.
+     - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run
+     - covered
+   * - D8
+     - Each precharge joins the 16 READ lines to the unbuffered VMID, and READ lines of cells that read 0 sit near 0 V, so VMID sags from 348 mV to 130 to 310 mV by the end of the precharge at ss_cold. The latch then decides at a common mode near 130 mV, where cells 31, 7.8 and 5.2 mV below VMIDL read 1, and the precharge level lies far from the cells' trip point.
+     - serious
+     - Proposed: buffer the midpoint and size its capacitor from the charge of 16 read lines, as the architecture describes for the bias tree's midpoints, and judge the latch at the common mode that the precharge leaves. Not built.
+     - macro bench waveforms of READ, VMIDL and VMID at ss_cold (recorded in the note on stage 2 at ss_cold)
      - open

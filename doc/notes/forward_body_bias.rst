@@ -27,7 +27,7 @@ A single cell (stages 1 and 2, no mismatch) was stepped onto a 0.68 V rail at ss
      - 1.30
      - 1.06
 
-The cell NMOS stays at 0.15 um. It is within 15% of the 0.5 um device at the forward bias that the rail gives, and its threshold spread, which sets the key, is 1.8 times larger. The project's own bench ``cell_settling`` (reference, bias tree, one follower and one cell, header switched on) measures the chosen cell at every corner.
+The cell NMOS stays at 0.15 um. It is within 15% of the 0.5 um device at the forward bias that the rail gives, and its threshold spread, which sets the key, is 1.8 times larger. The bench that timed the chosen cell, ``cell_settling``, was later replaced by the settling bench, which times stage 3 (see the note on stage 2 at ss_cold).
 
 VNW
 ---

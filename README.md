@@ -1,11 +1,12 @@
 # akaveil
 
-akaveil is a 256-bit weak PUF key macro for a battery-powered microcontroller on SKY130. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain, so the key comes from the native mismatch of the cells with no stabilization and no trim. The cells of each column run from a virtual supply VVDD that a native NMOS source follower (nfet_03v3_nvt) makes from a gate bias shared by all 16 columns. VVDD is then one NMOS Vgs at the bias density, so it tracks the threshold of the cells and rejects the main supply without an LDO. The cells' PMOS sit in an n-well VNW that the bias tree holds a trip point below VVDD, so they are forward body biased and settle fast enough at the slow, cold corner. A SystemVerilog sequencer wakes the macro from full power-down, waits a fixed count, reads the 16 rows into 16 column latches and powers the analog down again. One column (follower, 16 cells and latch) is drawn, and every transistor run simulates its extracted netlist.
+akaveil is a 256-bit weak PUF key macro for a battery-powered microcontroller on SKY130. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain, so the key comes from the native mismatch of the cells with no stabilization and no trim. The cells of each column run from a virtual supply VVDD that a native NMOS source follower (nfet_03v3_nvt) makes from a gate bias shared by all 16 columns. VVDD is then one NMOS Vgs at the bias density, so it tracks the threshold of the cells and rejects the main supply without an LDO. The cells' PMOS sit in an n-well VNW that the bias tree holds a trip point below VVDD, and their NMOS in a p-well VPW, isolated by a deep n-well, that it holds one low-threshold NMOS Vgs above VSS, so both are forward body biased where the cells are slowest. A SystemVerilog sequencer wakes the macro from full power-down, waits a fixed count, reads the 16 rows into 16 column latches and powers the analog down again. One column (follower, 16 cells and latch) is drawn, and every transistor run simulates its extracted netlist.
 
 ```
 VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
       │  (beta multiplier,                ├─ VMID (replica trip point)         │
       │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
+      │                                   ├─ VPW (cell p-well, forward bias)   │
       │                                   └─ VBLEED                            │
       │                                                                        v
       └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
@@ -19,40 +20,40 @@ sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, ke
 
 ## Results
 
-Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. The macro rows come from `make corners` on 2026-12-22 after `make enroll` on the revision that brought the sampled reference, and the supply, reference and read rows from `signoff sim` runs of the same revision and day. The sequencer rows and the flow come from `signoff sim` runs of the same day. The column-alone row comes from the CI run of the revision that first drew the column, and was not run again here. Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
+Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. The macro rows come from `signoff sim` runs of the macro bench at each corner on 2026-12-23 after `make enroll`, on the revision that brought VPW, and the supply, reference and read rows from `signoff sim` runs of the same revision and day. The sequencer rows and the flow come from `signoff sim` runs of 2026-12-22, on the same RTL. The column-alone row comes from the CI run of the revision that first drew the column, and was not run again here. Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.600 to 0.619 | 0.646 to 0.668 | 0.515 to 0.531 | met |
-| Line sensitivity (mV/V) | at most 20 | 10.1 to 12.5 | 9.8 to 12.3 | 10.3 to 12.6 | met |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.607 | 0.642 to 0.665 | 0.490 to 0.516 | met |
+| Line sensitivity (mV/V) | at most 20 | 9.5 to 11.0 | 9.9 to 11.6 | 9.4 to 10.8 | met |
 | Line sensitivity, extracted column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | met |
-| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 7.5, 6.2 | 4.9, 4.9 | missed at ss_cold |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 7, 8 | 2, 0 | met |
-| Valid bits | 256 | 256, 256 | 221, 234 | 256, 256 | missed at ss_cold |
-| Fraction of ones | 0.40 to 0.60 | 0.516, 0.531 | - | - | met |
-| Active analog current (uA) | at most 20 | 8.3, 9.4 | - | - | met |
-| Powered-down analog current (nA) | at most 100 | - | - | 3.3, 4.2 | met |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 4.9, 6.2 | 4.9, 4.9 | missed at ss_cold |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 1, 3 | 4, 4 | met |
+| Valid bits | 256 | 256, 256 | 239, 238 | 256, 256 | missed at ss_cold |
+| Fraction of ones | 0.40 to 0.60 | 0.555, 0.531 | - | - | met |
+| Active analog current (uA) | at most 20 | 11.3, 12.8 | - | - | met |
+| Powered-down analog current (nA) | at most 100 | - | - | 3.8, 4.3 | met |
 | Typical read against the enrolled key (bits) | 0 | 0, 0 | - | - | met |
-| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | met |
+| Reference start-up (us) | at most 1.5 | 0.46 to 0.57 | 0.47 to 0.66 | 0.38 to 0.48 | met |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | met |
-| Model flip fraction against the transistors' (points, model) | at most 2 | 0.26, 0.48 | 2.54, 2.42 | 0.25, 0.78 | missed at ss_cold |
-| 10,000 model dies against the transistors (points, model) | at most 2 | 0.27, 0.48 | 2.54, 2.42 | 0.26, 0.78 | missed at ss_cold |
-| Read bench, non-marginal cells read against their operating point | 0 | 0, 0 | 0, 1 | 0, 0 | missed at ss_cold |
-| Read bench, forced cell's READ - VMIDL over the latch's offset | at least 3 (ss_cold) | 4.06, 3.04 | 1.61, 1.20 | 5.17, 3.56 | missed |
+| Model flip fraction against the transistors' (points, model) | at most 2 | 0.60, 0.79 | 0.41, 0.09 | 0.44, 0.20 | met |
+| 10,000 model dies against the transistors (points, model) | at most 2 | 0.61, 0.79 | 0.41, 0.09 | 0.43, 0.19 | met |
+| Read bench, non-marginal cells read against their operating point | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Read bench, forced cell's READ - VMIDL over the latch's offset | at least 3 (ss_cold) | 4.01, 4.48 | 2.96, 3.38 | 3.93, 4.42 | missed |
 | Sequencer testbench failures, four parameter sets | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (bits) | 0 | 0 | | | met |
 | Flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 75.2, 0.199 | | | met |
 | Flow routing violations | 0 | 0 | | | met |
 
-The last two transistor rows are the project's own, on the short read bench (one extracted column on ideal rails, another die than the macro's). The forced-cell row gives the cell at three times its noise. The cell of 3 mV against a stage-3 trip point 10 mV away reaches 7.01 and 5.85 times the offset at tt, 3.26 and 2.68 at ss_cold and 6.46 and 4.84 at ff_hot. The latch's offset is estimated at 8.2 mV (one sigma) at ss_cold from the schematic latch's sensitivity to each device's threshold.
+The last two transistor rows are the project's own, on the short read bench (one extracted column on ideal rails, another die than the macro's). The forced-cell row gives the cell at three times its noise. The cell of 3 mV against a stage-3 trip point 10 mV away reaches 8.04 and 8.20 times the offset at tt, 7.00 and 7.17 at ss_cold and 4.84 and 5.31 at ff_hot. The latch's offset is estimated at 8.5 mV (one sigma) at ss_cold, 10.0 mV at tt and 12.7 mV at ff_hot from the schematic latch's sensitivity to each device's threshold.
 
-The model predicts from the same runs a native bit error of 0.26% and 0.48% at tt and a mean inter-die Hamming distance of 49.99% and 49.85% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
+The model predicts from the same runs a native bit error of 0.60% and 0.79% at tt and a mean inter-die Hamming distance of 49.75% and 49.93% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
 
-The drawn column is 8084 um2 (from the clean-clone CI run of the column configuration), up from 7004 um2, because the latch now starts right of the READ bus and its shields. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
+The drawn column is 8580 um2 (31.12 by 275.7 um, from `signoff run` of the column configuration), up from 8084 um2, because the deep n-well's ring and the VPW bus widen it by 1.8 um. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
 
-The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (3.43 and 1.36 mV at tt, 3.18 and 2.93 mV at ss_cold, 12.7 and 13.6 mV at ff_hot, where the figure holds the latch's own kickback as it decides on an empty read). At tt the block currents are 0.49 to 0.53 uA for the reference, 3.1 to 3.6 uA for the bias tree, 1.6 to 2.1 uA for the followers, 1.6 to 1.7 uA for the array and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 8.3 and 9.4 uA meets the 10 uA budget. The rails miss their wake budgets (wake bench at tt: VBIAS overshoots by up to 96 mV and the slowest rail leaves its 1% band 2.2 us after EN, against 5 mV and 1.0 us). The largest forward bias of the cells' PMOS is 0.37 V at ss_cold.
+The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (3.08 and 1.45 mV at tt, 2.62 and 2.61 mV at ss_cold, 14.9 and 15.6 mV at ff_hot, where the figure holds the latch's own kickback as it decides on an empty read). The settling bench's budget, the first strobe less the time after which V3 of every forced cell stays 30 mV past its trip point, is met at tt and ff_hot (3.3 to 4.4 us to spare) and missed at ss_cold by 4.8 and 0.2 us. At tt the block currents are 0.50 and 0.53 uA for the reference, 4.9 and 5.7 uA for the bias tree, 1.6 and 2.1 uA for the followers, 2.7 and 2.9 uA for the array and 1.6 and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 11.3 and 12.8 uA misses the 10 uA budget. VPW forward biases the VMID bank's NMOS as well as the cells', and at ff_hot the bias tree draws 10.7 and 11.6 uA and the whole macro 24.9 and 26.8 uA while awake (the specification sets the active current at tt only). The rails miss their wake budgets (wake bench at tt: VBIAS overshoots by up to 86 mV and the slowest rail leaves its 1% band 2.7 us after EN, against 5 mV and 1.0 us). The largest forward bias of the cells' PMOS is 0.39 V at ss_cold, and VPW is 0.34 and 0.35 V at ss_cold, 0.33 V at tt and 0.28 V at ff_hot in the macro's awake operating point.
 
-The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). With the sampled reference every row is met at tt and ff_hot. At ss_cold one VVDD still lies just outside its 1% band in the first two rows of one die, cells whose stage-2 node has not settled read against their operating point, and the latch's offset exceeds the pull of the weakest decided cells (see the notes on the strobe kick, the read at ss_cold and the key model). Every open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
+The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). Every row is met at tt and ff_hot. At ss_cold one row of each die has a VVDD 0.01% outside its 1% band, and three settled cells read against their operating point because every precharge pulls the unbuffered VMID down to 130 to 310 mV, where the latch decides wrongly (see the note on stage 2 at ss_cold and finding D8 of the design review). Every open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
 
 ## Getting started
 
@@ -73,11 +74,11 @@ The ports, the sequencer's parameters and the timing of a read are in the datash
 
 ## Verification
 
-Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15, VVDD of column 0 and VNW). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. A row of the read is settled when VBP, VBIAS, VNW and every VVDD lie within 1% of their median over rows 8 to 15. A bit is valid when its row is settled, READ lies no more than 1 mV from VMIDL against its cell's operating point as PRE falls, its latch output is at a rail and, unless its cell is marginal, it reads its operating point's sign. A cell is marginal when its margin is below three times its noise, which a one-cell deck estimates from .noise. The margin is the stage-1 offset, or (V3 - VMID)/A^2 where the operating point's V3 lies more than 10% of VVDD from both rails, so that a stage-3 trip point that cancels the stage-1 offset is counted. The same bench runs three awake operating points (at the corner, and after a step of 0.1 V and of 10 C) and the one-cell deck, writes them to `model_parameters.json` and prints the key model's predictions beside the transistors' read (see the note on the key model). The bench `read` reads the 16 rows of one extracted column on ideal rails at the corner's awake values, prints READ - VMIDL in every row and the kick of every PRE and STROBE edge of an empty read, and forces one cell by threshold shifts to three times its noise, and to 3 mV against a stage-3 trip point 10 mV away, to size the read window against the latch's offset. The bench `supply` sweeps both supplies at DC, `reference` shows the start-up and the loop gain of the current reference, `wake` shows how every rail comes up, and `cell_settling` how fast one cell settles.
+Every transistor run carries one fixed-seed mismatch draw (seeds 1 and 2), so every corner reads the same two dies. Every deck that reads a die instantiates `akaveil_macro` first, and the macro bench prints a die fingerprint from its awake operating point (VM1 of cells 0/0, 7/7 and 15/15, VVDD of column 0, VNW and VPW). The bench `macro` runs the whole circuit in one ngspice transient with the sequencer in d_cosim, then measures the read with the package `akaveil`, whose definitions are in `akaveil/measure.py` and whose tests are in `tests/`. A row of the read is settled when VBP, VBIAS, VNW, VPW and every VVDD lie within 1% of their median over rows 8 to 15. A bit is valid when its row is settled, READ lies no more than 1 mV from VMIDL against its cell's operating point as PRE falls, its latch output is at a rail and, unless its cell is marginal, it reads its operating point's sign. A cell is marginal when its margin is below three times its noise, which a one-cell deck estimates from .noise. The margin is the stage-1 offset, or (V3 - VMID)/A^2 where the operating point's V3 lies more than 10% of VVDD from both rails, so that a stage-3 trip point that cancels the stage-1 offset is counted. The same bench runs three awake operating points (at the corner, and after a step of 0.1 V and of 10 C) and the one-cell deck, writes them to `model_parameters.json` and prints the key model's predictions beside the transistors' read (see the note on the key model). The bench `read` reads the 16 rows of one extracted column on ideal rails at the corner's awake values, prints READ - VMIDL in every row and the kick of every PRE and STROBE edge of an empty read, and forces one cell by threshold shifts to three times its noise, and to 3 mV against a stage-3 trip point 10 mV away, to size the read window against the latch's offset. The bench `supply` sweeps both supplies at DC, `reference` shows the start-up and the loop gain of the current reference, `wake` shows how every rail comes up, and `settling` wakes one extracted column from EN with four cells forced by threshold shifts and times V3 of each against the first strobe.
 
 The sequencer has a self-checking testbench (`benches/akaveil_sequencer_tb.sv`) that compares every output on every cycle with a cycle model, for the default parameters and three other sets of row length and wake wait, and a reset test (`benches/akaveil_sequencer_reset_tb.sv`) that counts output bits left unknown in and after reset. `benches/sequencer.py` runs both in Icarus. `benches/flow.py` takes the sequencer through the stock OpenROAD flow (`flow/config.mk`) at the slow and fast corners of sky130_fd_sc_hd with a 5% derate and prints the worst slack and the routing violations.
 
-Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (aimed at read_misreads on the short read bench, and listed as open in `signoff/pending` while that row still misses at ss_cold), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
+Four faults are planted as patches that `signoff run` applies to a copy: the follower typed as nfet_01v8 (caught by virtual_supply), the latch inputs swapped (caught by read_misreads on the short read bench), a cell's row switch on the next row line (caught by LVS in the column's configuration) and the row counter ending one row early (caught by the sequencer's testbench).
 
 The drawn column has its own configuration, `signoff/akaveil_column.toml`, which runs DRC, LVS, extraction and the line sensitivity of the extracted column on the schematic bias tree. `make layout` also runs two checks of the drawing: stages 1 and 2 of every cell must be a matched pair (`layout/check_pairs.py`), and the extracted couplings between a cell's nodes, from the row lines into the cells and in the latch must stay within limits (`layout/check_coupling.py`).
 
@@ -90,7 +91,7 @@ The findings of the plan review, with the test or run that covers each, are in `
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit per block: reference, bias tree, follower, cell, latch, drivers, column and macro |
-| `benches/` | The decks `supply.sp`, `reference.sp`, `wake.sp`, `cell_settling.sp` and `column_supply.sp`, the command benches `macro.py`, `sequencer.py` and `flow.py`, the sequencer's testbenches and d_cosim wrapper, and the enrolled keys |
+| `benches/` | The decks `supply.sp`, `reference.sp`, `wake.sp` and `column_supply.sp`, the command benches `macro.py`, `read.py`, `settling.py`, `sequencer.py` and `flow.py`, the sequencer's testbenches and d_cosim wrapper, and the enrolled keys |
 | `rtl/` | The sequencer |
 | `layout/` | The Magic script that draws the column, its pair and coupling checks, and the script that draws its picture |
 | `akaveil/` | Measurement code of the macro bench, the enrolment file, the key model (`model.py`), its sweep (`ber_sweep.py`) and the datasheet's plots (`datasheet_plots.py`) |

@@ -1,6 +1,6 @@
 # akaveil key macro
 
-akaveil gives a battery-powered microcontroller on SKY130 a 256-bit key that comes from the native mismatch of its cells. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain. The 256 cells form 16 columns of 16. Each column runs from its own virtual supply VVDD, made by a native NMOS source follower (nfet_03v3_nvt) whose gate bias VBIAS is shared by all columns. The bias tree builds VBIAS from a diode-connected nfet_01v8 stacked on a native replica, so VVDD is one NMOS Vgs at the bias density. It tracks the threshold of the cells and moves by about 11 mV for each volt of supply, with no regulator. The cells' PMOS sit in an n-well VNW held a trip point below VVDD, and this forward bias lets the cells settle in a few microseconds at the slow, cold corner.
+akaveil gives a battery-powered microcontroller on SKY130 a 256-bit key that comes from the native mismatch of its cells. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain. The 256 cells form 16 columns of 16. Each column runs from its own virtual supply VVDD, made by a native NMOS source follower (nfet_03v3_nvt) whose gate bias VBIAS is shared by all columns. The bias tree builds VBIAS from a diode-connected nfet_01v8 stacked on a native replica, so VVDD is one NMOS Vgs at the bias density. It tracks the threshold of the cells and moves by about 11 mV for each volt of supply, with no regulator. The cells' PMOS sit in an n-well VNW held a trip point below VVDD, and their NMOS in a p-well VPW, isolated by a deep n-well, held one low-threshold NMOS Vgs above VSS. This forward bias speeds the cells at the slow, cold corner.
 
 A read is precharged, then evaluated and latched row by row. Each column has a read line READ and a reference node VMIDL in its latch, which matched switches precharge together to VMID, the trip point of a bank of the cells' own inverters. When PRE falls VMIDL holds the precharge level, the selected cell's stage-3 output pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMIDL. Every edge of PRE and STROBE then kicks both inputs alike. The macro has no stabilization and no trim, so marginal cells are left to their noise.
 
@@ -8,6 +8,7 @@ A read is precharged, then evaluated and latched row by row. Each column has a r
 VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
       │  (beta multiplier,                ├─ VMID (replica trip point)         │
       │   start-up, EN)                   ├─ VNW (cell n-well, forward bias)   │
+      │                                   ├─ VPW (cell p-well, forward bias)   │
       │                                   └─ VBLEED                            │
       │                                                                        v
       └─ 16 columns: header (pfet, EN_B) ─ native follower ─ VVDD[c] ─ 16 cells, bleed
@@ -75,28 +76,29 @@ You must enrol each die at 27 C and the typical supply, and store the key with h
 
 ## Characteristics
 
-Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `make corners` on 2026-12-22 on the revision that brought the sampled reference, and the supply and reference figures from `signoff sim` runs of that revision. The one-cell settling row and the column-alone line sensitivity come from runs of the revision before it and were not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
+Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `signoff sim` runs of the macro bench at each corner on 2026-12-23 after `make enroll`, on the revision that brought VPW, and the supply, reference and settling figures from `signoff sim` runs of that revision. The column-alone line sensitivity comes from a run of an earlier revision and was not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.600 to 0.619 | 0.646 to 0.668 | 0.515 to 0.531 | extracted, supply bench |
-| Line sensitivity (mV/V) | at most 20 | 10.1 to 12.5 | 9.8 to 12.3 | 10.3 to 12.6 | extracted, supply bench |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.607 | 0.642 to 0.665 | 0.490 to 0.516 | extracted, supply bench |
+| Line sensitivity (mV/V) | at most 20 | 9.5 to 11.0 | 9.9 to 11.6 | 9.4 to 10.8 | extracted, supply bench |
 | Line sensitivity, column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | extracted, column_supply bench |
-| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 7.5, 6.2 | 4.9, 4.9 | extracted, macro bench |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 7, 8 | 2, 0 | extracted, macro bench |
-| Valid bits | 256 | 256, 256 | 221, 234 | 256, 256 | extracted, macro bench |
-| Fraction of ones | 0.40 to 0.60 | 0.516, 0.531 | | | extracted, macro bench |
-| Active analog current (uA) | at most 20 | 8.3, 9.4 | 5.5, 6.3 | 18.5, 20.0 | extracted, macro bench |
-| Powered-down analog current (nA) | at most 100 | 2.7, 2.8 | 2.9, 2.8 | 3.3, 4.2 | extracted, macro bench |
-| Reference start-up (us) | at most 1.5 | 0.41 to 0.52 | 0.45 to 0.61 | 0.34 to 0.44 | schematic, reference bench |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 4.9, 6.2 | 4.9, 4.9 | extracted, macro bench |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 1, 3 | 4, 4 | extracted, macro bench |
+| Valid bits | 256 | 256, 256 | 239, 238 | 256, 256 | extracted, macro bench |
+| Fraction of ones | 0.40 to 0.60 | 0.555, 0.531 | | | extracted, macro bench |
+| Active analog current (uA) | at most 20 | 11.3, 12.8 | 7.5, 8.8 | 24.9, 26.8 | extracted, macro bench |
+| Powered-down analog current (nA) | at most 100 | 2.2, 2.3 | 2.5, 2.6 | 3.8, 4.3 | extracted, macro bench |
+| Reference start-up (us) | at most 1.5 | 0.46 to 0.57 | 0.47 to 0.66 | 0.38 to 0.48 | schematic, reference bench |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | schematic, reference bench |
-| One cell settled within 1 mV (us) | 2.5 (budget) | 0.62 to 0.81 | 1.19 to 1.40 | 0.56 to 0.60 | extracted, cell_settling bench |
-| Largest forward bias of the cell PMOS (mV) | 400 (design) | 298, 292 | 371, 367 | 185, 172 | extracted, macro bench |
-| Model flip fraction (%) | | 0.26, 0.48 | 0.19, 0.71 | 1.03, 0.78 | model |
-| Model against the transistors (points) | at most 2 | 0.26, 0.48 | 2.54, 2.42 | 0.25, 0.78 | model |
-| 10,000 model dies against the transistors (points) | at most 2 | 0.27, 0.48 | 2.54, 2.42 | 0.26, 0.78 | model |
+| EN to V3 of the slowest forced cell 30 mV past its trip point (us) | first strobe, 4.9 (budget) | 1.59, 1.55 | 9.73, 5.14 | 0.53, 0.54 | extracted, settling bench |
+| Largest forward bias of the cell PMOS (mV) | 400 (design) | 322, 317 | 391, 387 | 197, 186 | extracted, macro bench |
+| VPW, forward bias of the cell NMOS (mV) | 400 (design) | 326, 330 | 342, 351 | 279, 278 | extracted, macro bench (awake operating point) |
+| Model flip fraction (%) | | 0.60, 0.79 | 0.80, 1.08 | 1.13, 1.37 | model |
+| Model against the transistors (points) | at most 2 | 0.60, 0.79 | 0.41, 0.09 | 0.44, 0.20 | model |
+| 10,000 model dies against the transistors (points) | at most 2 | 0.61, 0.79 | 0.41, 0.09 | 0.43, 0.19 | model |
 
-The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. At ss_cold one VVDD still lies just outside its 1% band at the first two rows of one die, 5 and 7 non-marginal cells read against their operating point (3 and 3 of them cells whose stage-2 node had not settled before their row), and the latch's offset of about 8 mV exceeds the pull of the weakest decided cells within the 800 ns evaluation. The model sees the cells' settled decisions and not the read, so it misses that corner too.
+The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. Note that at ff_hot VPW forward biases the NMOS of the cells and of the bias tree's midpoint bank at 70 C, and the awake current is then 24.9 and 26.8 uA. At ss_cold one row of each die has a VVDD 0.01% outside its 1% band, and three settled cells read against their operating point, because each precharge pulls the unbuffered midpoint VMID down to 130 to 310 mV and the latch decides wrongly at that common mode. The forced cells of the settling bench at ss_cold are timed on the column's own die, which is not the macro's.
 
 ## Model predictions
 
@@ -113,11 +115,11 @@ The model takes its parameters from the macro bench's own operating points and o
 | Follower supply slope at tt (mV/V) | 10.9 | 10.8 | |
 | Follower temperature slope at tt (mV/C) | -1.06 | -1.05 | |
 
-These figures come from `make ber` on the tt runs of `make corners` of the revision before the sampled reference (recorded in `doc/results/ber_sweep.md`) and from that macro bench's own output. They were not run again on this revision, whose tt runs give a native bit error of 0.26% and 0.48% and an inter-die distance of 49.99% and 49.85%. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
+These figures come from `make ber` on the tt runs of `make corners` of the revision before the sampled reference (recorded in `doc/results/ber_sweep.md`) and from that macro bench's own output. They were not run again on this revision, whose tt runs give a native bit error of 0.60% and 0.79% and an inter-die distance of 49.75% and 49.93%. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
 
 ## Curves
 
-The plots were drawn by `make datasheet` from the runs of the revision before the sampled reference, and were not drawn again.
+The plots were drawn by `make datasheet` from the runs of the revision before the sampled reference, and were not drawn again for this revision.
 
 ![VVDD against VDDA](plots/vvdd_vs_vdda.png)
 
