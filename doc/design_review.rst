@@ -172,7 +172,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D2
      - V2 is the slow node of the cell, and the settling budget watched VM1.
      - serious
-     - The settling bench times V3 of four forced cells from EN (three times the noise and 3 mV against stage 3, each in both signs) and replaces the VM1 row. Every cell NMOS sits in an isolated p-well on VPW (0.34 to 0.38 V at ss_cold), drawn in a deep n-well. An equalizing switch and one stage-3 pair were tried on the settling bench and not built (see the note on stage 2 at ss_cold). The wake still overshoots, and the budget is missed at ss_cold by 4.8 and 0.2 us.
+     - The settling bench times V3 of four forced cells from EN (three times the noise and 3 mV against stage 3, each in both signs) and replaces the VM1 row. Every cell NMOS sits in an isolated p-well on VPW (0.34 to 0.38 V at ss_cold), drawn in a deep n-well. An equalizing switch and one stage-3 pair were tried on the settling bench and not built (see the note on stage 2 at ss_cold). A wake without overshoot was tried and made the cells later, so it was not kept. The budget is missed at ss_cold by 4.8 and 0.2 us.
      - settling bench at every corner (stage3_settle_budget stretch row), wake_time, valid_bits and flipped_bits rows at ss_cold, the macro bench's count of unsettled misreads
      - open
    * - D3

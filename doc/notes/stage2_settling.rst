@@ -100,6 +100,8 @@ Every figure below is from ss_cold on both seeds. "Schematic" means the column o
      - 0.93, 0.73
      - 2.21, 2.75
 
+A wake without overshoot was tried on the circuit of attempt 3. The VBIAS boost was made to follow a slowly charging sense node (a 20 um long diode) with a 27 fF hold capacitor from KICK to VBIAS, and the VBLEED boost follower was lengthened to 8 um. On the wake bench VBIAS, VBLEED, VMID, VNW and every VVDD then overshot by at most 1.2 mV (against up to 86 mV), but VPW overshot by 22 to 27 mV, and the rails settled later (VNW 4.1 us and VVDD 3.1 us after EN at ss_cold, against 3.2 and 2.9 us). On the settling bench (extracted) A+ then settled at 12.8 and 5.8 us, later than the 9.7 and 5.1 us of attempt 4, because the cells' rails arrive later. The macro at ss_cold read 238 valid bits, a wake of 6.2 us and 3 flipped bits on seed 2, exactly as without it (the run of seed 1 was stopped by the machine and not repeated). The change was not kept.
+
 Attempt 0 is the bench's first run on the circuit as the read issue left it, and it reproduces what the macro showed: V2 of a cell at three times its noise is still on the wrong side of stage 3's trip point at 14.7 us.
 
 The first VPW target (attempt 1) was too slow. Its diode, 800 um wide and 0.5 um long, took about 10 us to charge from the reference's current, so VPW was only 0.12 V at 2 us and VMID followed it down. A low-threshold device of W/L 80 (40 by 0.5 um) reaches the same level with a gate 20 times smaller, and VPW is within 15 mV of its final value 1 us after EN (attempt 3).
