@@ -162,4 +162,4 @@ VPW is one low-threshold NMOS Vgs (W/L 80) at half the reference current, under 
 Cell current
 ------------
 
-The budget is not met at ss_cold. The waveforms of A+ on seed 1 (attempt 4) give the numbers. After the rails have settled, V2 relaxes toward its operating point (349.4 mV) from 360.4 mV at 3 us with a time constant of 12.6 us (359.0 mV at 5.1 us, 354.0 mV at 14 us). V3 moves 17.5 mV for every mV of V2 there, so V3 is 30 mV past the trip point once V2 is at 355.8 mV. Reaching that by the first strobe, 1.9 us after 3 us, needs a time constant of 3.5 us. The time constant is stage 2's gain times V2's capacitance over its transconductance, so at the same capacitance stage 2 would need 3.6 times the current that it carries now at its trip point with VNW and VPW. The other way is a wake that leaves V2 within about 1 mV of its final value once the rails have settled, which needs the rails to rise without overshoot first.
+The budget is not met at ss_cold. The waveforms of A+ on seed 1 (attempt 4) give the numbers. After the rails have settled, V2 relaxes toward its operating point (349.4 mV) from 360.4 mV at 3 us with a time constant of 12.6 us (359.0 mV at 5.1 us, 354.0 mV at 14 us). V3 moves 17.5 mV for every mV of V2 there, so V3 is 30 mV past the trip point once V2 is at 355.8 mV. Reaching that by the first strobe, 1.9 us after 3 us, needs a time constant of 3.5 us. The time constant is V2's capacitance over stage 2's output conductance. A schematic operating point of one cell without mismatch on the rails of that die (VVDD 645.4 mV, VNW 326.7 mV, VPW 342.2 mV) puts 0.83 nA through each stage-2 device at its trip point (0.26 nA with VPW at 0 V), with a transconductance of 37.2 nS and an output conductance of 2.6 nS for the pair, a gain of 14.3. The measured time constant then gives an effective capacitance on V2 of 12.6 us times 2.6 nS, about 33 fF, most of it stage 3's drain-gate capacitance multiplied by its gain. At that capacitance a time constant of 3.5 us needs about 3.6 times the conductance, so about 3.0 nA a device at the trip point at ss_cold. The other way is a wake that leaves V2 within about 1 mV of its final value once the rails have settled, which needs the rails to rise without overshoot first.
