@@ -143,11 +143,13 @@ def awake_rails(header: str, netlist: str, netlist_text: str, folder: Path) -> t
 def rail_capacitance(session: Session, rails: dict[str, float]) -> dict[str, float]:
     found = {}
     for name in rails:
+        # Print the current alone and scale it here, because ngspice scrolls a
+        # long command line when it has no terminal, and the echo then reads as
+        # a printed value
         values = session.values(f"alter @vrail_{name}[acmag] = 1",
                                 f"ac lin 1 {LOAD_FREQUENCY_HZ:g} {LOAD_FREQUENCY_HZ:g}",
-                                f"let load_{name} = abs(imag(i(vrail_{name}))) / (2 * pi * {LOAD_FREQUENCY_HZ:g})",
-                                f"print load_{name}", f"alter @vrail_{name}[acmag] = 0", "destroy all")
-        found[name] = value_of(values, f"load_{name}")
+                                f"print imag(i(vrail_{name}))", f"alter @vrail_{name}[acmag] = 0", "destroy all")
+        found[name] = abs(value_of(values, f"imag(i(vrail_{name}))")) / (2 * math.pi * LOAD_FREQUENCY_HZ)
     return found
 
 
