@@ -127,17 +127,12 @@ def wake_deck(header: str, netlist: str, netlist_text: str, loads: dict[str, flo
 # Runs
 
 def awake_rails(header: str, netlist: str, netlist_text: str, folder: Path) -> tuple[dict[str, float], float]:
-    rails = shared_rails(netlist_text)
-    lines = ["* akaveil settling bench awake rails", f'.include "{header}"', f'.include "{netlist}"',
-             "xreference vdda 0 en vbp loop loop akaveil_reference",
-             instance("xbias", ports_of(netlist_text, "akaveil_bias"), "akaveil_bias", {"vss": "0"}),
-             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", ".end"]
-    session = Session("\n".join(lines) + "\n", folder, "rails")
-    try:
-        values = session.values("op", "print " + " ".join(f"v({name})" for name in rails))
-    finally:
-        cpu = session.close()
-    return {name: value_of(values, f"v({name})") for name in rails}, cpu
+    """The read bench's awake rails, refused if the column takes a rail that they lack."""
+    rails, cpu = read_bench.awake_rails(header, netlist, folder)
+    missing = [name for name in shared_rails(netlist_text) if name not in rails]
+    if missing:
+        raise BenchError(f"the column takes {', '.join(missing)} from the bias tree, and the awake rails lack it")
+    return rails, cpu
 
 
 def rail_capacitance(session: Session, rails: dict[str, float]) -> dict[str, float]:
