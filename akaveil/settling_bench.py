@@ -41,7 +41,7 @@ STOP_STROBES = 3.0
 OTHER_COLUMNS = 15
 LOAD_FREQUENCY_HZ = 1e6
 FOLLOWER = read_bench.ROOT / "spice" / "akaveil_follower.spice"
-DECAP = "sky130_fd_pr__cap_mim_m3_1 w=16 l=16"
+DECAP = "sky130_fd_pr__cap_mim_m3_1 w=6 l=21 m=2"
 
 
 def progress(message: str) -> None:

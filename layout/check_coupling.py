@@ -16,7 +16,7 @@ LIMITS = {
     "vm1_v2_match": 0.10,
     "bias_to_latch": 0.3,
     "input_balance": 0.1,
-    "read_total": 40.0,
+    "read_total": 20.0,
     "latch_pair_match": 0.03,
 }
 LATCH_PAIRS = (("xlatch_op", "xlatch_on"), ("xlatch_p1", "xlatch_p2"))

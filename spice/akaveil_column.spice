@@ -23,6 +23,7 @@ xcell15 VVDD VSS VNW VPW ROW15 READ akaveil_cell
 xlatch VDDA VSS EN_B PRE STROBE VMID READ BIT akaveil_latch
 
 * VVDD decoupling, 500 fF, so that the dip of a rising READ recovers within a row
-xdecap VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Two units of 6 um by 21 um fit the column's width.
+xdecap VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=21 m=2
 
 .ends akaveil_column

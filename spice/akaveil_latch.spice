@@ -12,7 +12,7 @@ xprel VMIDL PRE VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 * VMIDL capacitance, so that an edge kicks both inputs by the same voltage
 * Sized with the VMIDL wiring to the drawn READ line, its wiring and the
 * drains of its 16 row switches.
-xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xmatch VMIDL VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
 * strobe inverter
 * PMOS of 0.35 um or more, because 0.15 um leaks 29 nA per um at ff_hot

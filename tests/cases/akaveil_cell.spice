@@ -21,4 +21,9 @@ xp3b V3 V2 VVDD VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 
 * row switch, gate swings to VDDD
 xsw READ ROW V3 VPW sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* spare unit above stage 1, so that stage 1 has stage 2's neighbours in layout
+* Its PMOS is all on VVDD and drops out. The NMOS gate is on VVDD and the
+* NMOS a small capacitor to VSS.
+xspare VSS VVDD VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends akaveil_cell

@@ -1,50 +1,40 @@
 # Column layout
 
-The column is drawn by `akaveil_column.tcl`, a Magic script that places the kit's device generators and routes them on a fixed grid. It reads the device sizes from `spice/akaveil_cell.spice`, `spice/akaveil_follower.spice` and `spice/akaveil_latch.spice`, so a change of size or of the number of natives in the follower stack needs no edit here. Only devices with nf = 1 are drawn.
+The column is drawn by `akaveil_column.tcl`, one Magic script that paints every shape itself. It plans nothing: there is no channel router, track planner or placement engine. The device sizes of the latch, the follower and the decap come from their netlists (`spice/akaveil_latch.spice`, `spice/akaveil_follower.spice`, `spice/akaveil_column.spice`), and everything else is written out. The cell is drawn for the unit devices of `spice/akaveil_cell.spice` (W 1 um, L 0.15 um, the row switch W 0.42 um), so a change of cell size needs an edit here.
 
-From the bottom up, the column holds the latch with its matching capacitor, a dummy cell, cells 0 to 15, a second dummy cell, the follower (bleed, native stack and header) and the 16 by 16 um decap on VVDD. The decap is kept off the array, because over the array it would cover only some of the cells.
+From the bottom up, the column holds the latch with its matching capacitor, a gap, a dummy cell, cells 0 to 15, a second dummy cell, the follower (bleed, native stack and header) and the VVDD decap. It is 7.0 um wide, the width of a cell, so that 16 columns abut side by side.
 
-Each cell is drawn by hand in local wiring. The NMOS row is sw, 3a, 3b, 2, 1 and a spare unit device, and the PMOS row is the same without sw. In every unit slot a poly column joins the NMOS and PMOS gates, and a metal-2 strap joins the two drains. In the band between the rows, a metal-1 strap joins the stage 3 gates to V2 and another joins the stage 1 and 2 gates to VM1. Because stage 2 sits left of stage 1, V2 leaves to the left and no VM1 wire crosses a V2 wire. V3 is joined by a metal-2 strap below the NMOS row. Only the column nets run through a cell: VSS below it, VVDD and VNW above it, READ in metal 3 over the row switches, and the row line in metal 2 from the left edge, changing to metal 1 before it passes under the READ bus to its own switch gate. The NMOS tap strip is on VPW, and its track leaves from the strip's right end, so no VPW wire runs through the cell.
+## Cell
 
-The latch and the follower are placed by rows. Every row has its source and drain wires in a channel of metal-2 tracks on one side and its gate wires in a channel on the other. Each track runs only from its first tap to its last, or out to its bus, and the tracks of one net are joined by a vertical metal-3 link. The latch's first row holds only the two precharge switches, mirrored about the latch's axis, so that VMID, READ and VMIDL share a channel with no clocked net. The latch's devices start 5.4 um from the left edge. The READ bus, a VSS shield, the VMIDL link and a second VSS shield lie left of them in metal 3, and every other link lies beyond. In the input pair's gate channel READ and VMIDL are the tracks farthest from the devices, each between VDDA tracks, so that the stubs of xckp and xtail end before them. The buses VSS, VVDD, VNW, VPW, VDDA and EN_B run in metal 3 on the right.
+The cell is 7.0 um by 5.6 um. Its rails run vertically and are shared by every cell of the column, and every cell is the same instance in the same orientation.
 
-## Deep n-well
+| x (um) | Content |
+|---|---|
+| 0 to 1.43 | n-well on VNW, the left side of the deep n-well ring, with READ in metal 1 at 0.35 |
+| 1.77 to 2.77 | NMOS strip in the isolated p-well, VSS rail (metal 2) at 1.985, VPW rail at 2.615 |
+| 3.42 to 4.42 | PMOS strip in the n-well, VNW rail at 3.63, VVDD rail at 4.205 |
+| 4.75 | poly contacts of the gates |
+| 5.87, 6.32, 6.80 | the V3 (metal 1), V2 and VM1 (metal 2) verticals |
 
-The lower dummy cell, the 16 cells and the upper dummy cell sit in one deep n-well, so that the NMOS bodies can be biased on VPW apart from the substrate (VSS). An n-well ring on VNW straddles the edge of the deep n-well. The PMOS n-well strip of every cell runs the full width and joins the ring at both sides, and the upper dummy's strip is the top of the ring. The strips therefore split the isolated p-well into 18 islands, one for each NMOS row. No p-well layer is drawn, because Magic forms the isolated p-well from the deep n-well by itself.
+Each gate is one horizontal poly line over both strips, so a band of the cell is one inverter. From the bottom:
 
-Each island is tied to VPW by its own NMOS tap strip. A via at the right end of the strip takes it up to a metal-2 track, which runs out to the VPW bus. The VPW bus lies between VNW and VDDA and spans the dummy cells and the cells, as VNW does, with its port label at its lower end.
+| Gate y (um) | Band |
+|---|---|
+| 0.475 | row switch, p-tap (VPW) and n-tap (VNW); the row line (metal 3) at 0.9 |
+| 1.475, 2.075 | stage 3's two pairs on one island, V3 below, between (sources) and above them |
+| 3.075 | stage 2 |
+| 4.075 | stage 1 |
+| 5.075 | spare pair, NMOS drain on VSS, PMOS drain and both gates on VVDD |
 
-Because the islands are joined only in metal, a broken track leaves an island open. The column has a single VPW label, on the bus, and an open island becomes an unnamed body net (`w_...#`) in the extracted netlist. LVS reports that for a cell, but not for a dummy cell, whose devices LVS drops, so you should check that no body net of that form is left. If you place VPW labels anywhere else, treat Magic's warning `Label "VPW" attached to more than one unconnected node` as an error, because LVS then joins the islands by name and misses the open.
-
-The rules below set the new spacings. They are named as Magic reports them, and the values of the first three rows are the `rule` array of the script.
-
-| Rule | Value (um) | Where it applies |
-|---|---|---|
-| nwell.5a, 7 | 0.40 outside, 1.03 inside | overlap of the ring on the deep n-well edge, checked only in `drc(full)` |
-| diff/tap.11 | 0.13 | NMOS tap strip to the ring, so the deep n-well edge lies 1.16 um outside the strip |
-| nwell.7 | 4.5 | latch n-well to the deep n-well |
-| diff/tap.9 | 0.34 | n-diffusion to the ring (0.365 at the row switch) |
-| LU.2.1 | 15 | every NMOS to a contacted p-tap of its own island |
-
-The grid margin is 1.6 um, so that the ring's outer edge stays inside the column's left edge. The gap above the latch grows by itself if the latch's n-well would come closer than 4.5 um to the deep n-well. As drawn it is 4.89 um. The latch, the follower and the decap stay outside the ring.
+The row line crosses the column in metal 3 and leaves it on both sides at the same height. A VSS patch in metal 2 lies between it and READ where they cross, because the crossing alone coupled 0.05 fF into READ, which VMIDL has no share of.
 
 ## Matching
 
-Every cell is the same instance, placed without mirroring, so every cell has the same wiring and the same distance to its row line. Stages 1 and 2 each have a unit device on both sides, and every shape within 1.0 um of their diffusion repeats from slot to slot. Everything that tells the nets apart lies beyond that band. The VM1 strap runs on past stage 1 so that it has the length of the V2 strap, and VM1 and V2 carry the same wire on every layer. The spare device has its drain, gate and source on VSS, so LVS drops it although its body is on VPW. Its PMOS source returns to VSS round the right of the slot.
+Stages 1 and 2 are single islands 1.0 um apart, each with an island of the same shape on either side (stage 3b below stage 2, the spare pair above stage 1). Every shape within 1.3 um (x) and 1.0 um (y) of their gates repeats from stage to stage: the implants, the contacts, the source vias, the drain strap and the gate stub up to x 5.72. Everything that tells the nets apart lies beyond that window: the V2 and VM1 verticals, the drops onto them and the spare pair's ties. V2's drain strap stops at its own vertical and a metal-1 spur makes up its length, so that VM1 and V2 carry the same wire on every layer. The spare NMOS, with its gate on VVDD and both diffusions on VSS, is in the cell's netlist; its PMOS has every terminal on VVDD and drops out.
 
-The dummy cells have the same shapes as a cell, with short ties that put the drain, gate and source of every device on VSS so that LVS drops them. The cells' n-wells are on VNW and their p-wells on VPW. The header's and the latch's wells are on VDDA. The latch input pair is drawn as two fingers each, in the order dummy, in1, in2, in2, in1, dummy.
+The dummy cells have the same diffusion and poly as a cell, with every device tied to VSS so that LVS drops them.
 
-Above its first row the latch is mirrored about the axis between xcn1 and xcn2. The OP side (xcn1, xr1, xr3, xq4, xcp1, xq1) lies on the left and the ON side (xcn2, xr2, xr4, xb3, xcp2, xb1) on the right, with the source and drain of every right-hand device swapped so that it is drawn as the mirror image of its partner. Where the two halves of a pair meet, OP and ON share one track, and so do P1 and P2. In the gate channels, where the cross-coupled gates make OP and ON cross, they lie on adjacent tracks between two shields (VSS in the NMOS row, VDDA in the top row). OP is the lower of the two in both gate channels, so its stubs are the longer ones in the top row and ON's are in the NMOS row. The links of P1, OP, ON and P2 lie in that order across the axis, and the other links are set in mirrored pairs outside the core (CKB and BIT, STROBE and QB, Q and VMIDL).
-
-The script keeps the halves equal in three ways. A pair net's track takes the hull of its own span and its partner's mirrored span. A track that crosses the axis runs on past the outer pair links. A shield runs from 5.6 um left of the axis out to its bus. The input pair cannot be mirrored, because P1 has the outer fingers and P2 the inner ones. In the second row P1 is therefore placed next to the tap strip and P2 above a VDDA track, which evens out their totals.
-
-The matching capacitor's bottom plate lies over the VSS bus, 1.3 um clear of the VDDA bus. Its top plate is joined in metal 4 to a via on the lowest VMIDL track, because no other metal 3 may come within 1.2 um of the bottom plate.
-
-## Running
-
-`make layout` writes the layout and the LVS schematic under `build/layout/`, runs the pair check, then `signoff extract`, and then the coupling check on the extracted netlist. The schematic is `spice/akaveil_column.spice` with the cell, follower and latch appended. Magic's extraction ends with 56 warnings of the form `device missing 1 terminal`, one for each dummy or spare device whose source and drain are one net.
-
-`check_pairs.py` reads the GDS with KLayout, finds stage 1 and stage 2 of every cell by their wiring and prints the figures below for each. It fails when stage 1 and stage 2 of a cell differ, or when a cell differs from cell 0. A device with every terminal on one net is taken as a spare and is not counted as a diode.
+`check_pairs.py` reads the GDS with KLayout, finds stage 1 and stage 2 of every cell by their wiring and prints the figures below for each. It fails when stage 1 and stage 2 of a cell differ, or when a cell differs from cell 0.
 
 | Figure | How it is found |
 |---|---|
@@ -53,6 +43,27 @@ The matching capacitor's bottom plate lies over the VSS bus, 1.3 um clear of the
 | n-well distance | nearest n-well edge to the gate |
 | window | digest of every shape within 1.3 um (x) and 1.0 um (y) of the gate, from diffusion to metal 3 |
 | output-net wiring | area and perimeter of the stage's output net on each layer from poly to metal 4 |
+
+## Deep n-well
+
+The dummies and the cells sit in one deep n-well from x 0.40 to 5.0. The cells' n-well strips on VNW are the ring's sides, and two n-well bands 1.43 um high close it below the lower dummy and above the upper one. The whole NMOS region of the array is one p-well island on VPW, tapped in every cell. VPW and VNW leave the array on metal-3 lines above it.
+
+| Rule | Value (um) | Where it applies |
+|---|---|---|
+| nwell.5a, 7 | 0.40 outside, 1.03 inside | the ring on the deep n-well edge |
+| nwell.7 | 4.5 | the latch's and header's n-wells to the deep n-well, so each block keeps its n-well 3.5 um from the edge that faces the array |
+| diff/tap.9 | 0.34 | NMOS diffusion to the ring |
+| nsdm.2, psdm.2 | 0.38 | the N and P strips 0.65 um apart, so that the implants of band 0's taps leave no sliver in the gap |
+
+## Latch, follower and decap
+
+The latch is mirrored about x 3.5, the OP half on the left and the ON half on the right. Its crossing lines VSS, VMID, EN_B, PRE, STROBE and VDDA run in metal 3 over the full width. READ enters on the left at x 0.60 in metal 2 and joins the array's READ in metal 1 above the latch, and VMIDL is its mirror image on the right. The input pair is drawn as two fingers each in the order dummy, in1, in2, in2, in1, dummy, and the matching capacitor lies at the bottom, its top plate on VMIDL.
+
+The follower folds its native stack into two rows that share each gate. The bleed sits beside the stack, and the header's n-well lies above it. The decap is two MIM units of 6 um by 21 um, whose bottom plate covers the column's width on VSS. EN_B and VDDA run from the latch up to the follower in metal 4 at x 4.90 and 6.30.
+
+## Running
+
+`make layout` writes the layout and the LVS schematic under `build/layout/`, runs the pair check, then `signoff extract`, and then the coupling check on the extracted netlist. The schematic is `spice/akaveil_column.spice` with the cell, follower and latch appended.
 
 `check_coupling.py` reads `build/extracted/akaveil_column.spice` and prints the figures below for every cell and for the latch. It fails when any figure is over its limit.
 
@@ -65,7 +76,7 @@ The matching capacitor's bottom plate lies over the VSS bus, 1.3 um clear of the
 | difference between the totals of VM1 and V2 | 10% |
 | coupling of VMID to a clocked latch node (ckb, op, on, p1, p2, tail, q, qb, STROBE, PRE) | 0.3 fF |
 | difference between the couplings of READ and of VMIDL to each net that moves at an edge (ckb, tail, p1, p2, op, on, q, qb, STROBE, PRE, every row line) | 0.1 fF |
-| total capacitance of READ | 40 fF |
+| total capacitance of READ | 20 fF |
 | difference between the totals of OP and ON, and between those of P1 and P2 | 3% |
 
 A total is the sum of every extracted capacitor on the net. The check also prints the total of READ beside that of VMIDL with its MIM capacitor at the kit's typical 2.0 fF/um2 and 0.19 fF/um, and does not judge it.
