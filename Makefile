@@ -60,7 +60,7 @@ layout:
 
 # Draw the column's picture for the docs from the GDS that make layout wrote
 picture: layout
-	$(LAYOUT_PYTHON) layout/draw_png.py build/layout/akaveil_column.gds doc/akaveil_column.png
+	$(LAYOUT_PYTHON) layout/draw_png.py build/layout/akaveil_column.gds doc/akaveil_column.png doc/akaveil_cell.png
 
 # Run the short benches once at the corner crossings (not run by CI)
 crossings: layout

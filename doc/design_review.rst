@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, a review of the first circuit and of the changed plan added C1 to C12, and a review of the drawn column's read added D1 to D7. D8 was found in the macro bench's waveforms while D2 was worked. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it by hand and ran no simulation. A second reading of the plan later added the cases S1 to S3, a review of the first circuit and of the changed plan added C1 to C12, and a review of the drawn column's read added D1 to D7. D8 was found in the macro bench's waveforms while D2 was worked, and D9 in the macro bench's transient agreement after the column was redrawn compact. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The status is *covered* when that test or run exists in the project and is run by ``make check``, and *open* otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D4
      - A weak cell pulls READ too slowly for the read window with one stage-3 pair.
      - serious
-     - Stage 3 keeps two pairs. The window is judged on the read bench from two cells forced by threshold shifts, one at three times its noise and one of 3 mV against a stage-3 trip point 10 mV away.
+     - Stage 3 keeps two pairs. The window is judged on the read bench from two cells forced by threshold shifts, one at three times its noise and one of 3 mV against a stage-3 trip point 10 mV away. The compact column cut READ's wiring from 38.5 to 18.8 fF, which raised the weak cell's pull.
      - forced_margin row of the read bench at ss_cold, CPU time of the macro bench in the simulation-time note
      - covered
    * - D5
@@ -211,3 +211,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Proposed: buffer the midpoint and size its capacitor from the charge of 16 read lines, as the architecture describes for the bias tree's midpoints, and judge the latch at the common mode that the precharge leaves. Not built.
      - macro bench waveforms of READ, VMIDL and VMID at ss_cold (recorded in the note on stage 2 at ss_cold)
      - open
+   * - D9
+     - The compact column holds 173 fF of VNW and 59 fF of VPW a column, against 546 and 288 fF in the first drawing, while READ still couples 3.3 and 1.4 fF into them. The wells' followers pull up hard but down only through their bleed, so the read lines' swing at each row lifts the wells, and through them the bias tree. At ss_cold on die 2 every VVDD sat 5.4 to 5.8 mV above the operating point at row 15's capture, and the macro bench stopped on its 5 mV agreement check.
+     - serious
+     - MIM decoupling at the bias tree's VNW (2.96 pF) and VPW (1.97 pF), which gives back about the wells' former share of the read's kick. The 16 columns' wells then load the followers at wake with less than the first drawing did.
+     - transient agreement of the macro bench at every corner (fingerprint_tran_op_mv), wake bench, wake_time rows
+     - covered
+

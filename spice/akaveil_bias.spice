@@ -262,6 +262,13 @@ xspw1 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd
 xspw2 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspw3 VPW VBLEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* well decoupling, against the kick of 16 read lines on the compact column's wells
+* The followers pull VNW and VPW up hard but down only through their bleed, so a
+* rise of READ lifts them. The drawn column holds 173 fF of VNW and 59 fF of
+* VPW, a third and a fifth of the first drawing's.
+xcnw VNW VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2
+xcpw VPW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+
 * power-down clamps
 xoff0 VBIAS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff1 VBLEED EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

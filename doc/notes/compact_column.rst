@@ -75,6 +75,16 @@ Attempts
 6. **NMOS and PMOS strips 0.52 um apart.** The kit's KLayout deck found 140 implant slivers narrower than 0.38 um (nsdm.2, psdm.2) in the gap between the strips. Band 0's p-tap and n-tap put the other implant within 0.27 um of the gap, and Magic's bridging left slivers where they met. With the strips 0.65 um apart the implants are 0.40 um apart and no bridge forms. Magic's own rules do not check implant widths, so only the KLayout deck saw this.
 7. **EN_B in metal 4 beside the follower's VVDD strap.** They came 0.295 um apart (m4.2). EN_B's line is 0.3 um wide.
 
+The wells
+---------
+
+The compact column holds 173 fF on VNW and 59 fF on VPW, against 546 and 288 fF in the first drawing, because its deep n-well and n-wells are a fraction of the size. READ still couples 3.3 fF into VNW (it runs in metal 1 over the ring's left side) and 1.4 fF into VPW. The wells' native followers pull up hard but down only through their bleed sinks, so every row's swing of the 16 read lines lifts VNW and VPW, and the bias tree with them. On the first full run at ss_cold, die 2, every VVDD sat 5.4 to 5.8 mV and VBIAS 7.4 mV above the operating point at row 15's capture, and the macro bench stopped on its 5 mV check that the transient and the operating point read one die. Just before each row's precharge the same nodes sat within 3.5 mV. The bias tree now decouples VNW with 2.96 pF and VPW with 1.97 pF of MIM (design review, D9), which gives back about the share of the read's kick that the first drawing's wells took. With the 16 columns' wells, the followers then charge about 5.7 pF on VNW and 2.9 pF on VPW at wake, against 8.7 and 4.6 pF in the first drawing.
+
+The script
+----------
+
+``layout/akaveil_column.tcl`` has 444 lines, against the 300 that the plan sets for the whole column. The cell takes 135 of them, the latch 100, the follower and decap 77, the assembly of the column 82 and the shared procedures 47. Each of the 60 devices of the cell, the latch and the follower is painted as its own shapes, with the wires that keep the pairs matched and the latch's inputs balanced, and the script was shortened until it still reads as one statement a line in the cell and the assembly. Reaching 300 lines would take several statements on most lines of the cell as well, as in the latch and the follower. The miss is recorded here, and the line count was not traded against the matching.
+
 What is not drawn
 -----------------
 

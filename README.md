@@ -49,7 +49,7 @@ The last two transistor rows are the project's own, on the short read bench (one
 
 The model predicts from the same runs a native bit error of 0.60% and 0.79% at tt and a mean inter-die Hamming distance of 49.75% and 49.93% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
 
-The drawn column is 8580 um2 (31.12 by 275.7 um, from `signoff run` of the column configuration), up from 8084 um2, because the deep n-well's ring and the VPW bus widen it by 1.8 um. Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
+The drawn column is 1204 um2 (7.0 by 172.0 um, from `signoff run` of the column configuration), down from 8580 um2, and its cell is 7.0 by 5.6 um (39.2 um2, against 277 um2 before). READ carries 18.8 fF of extracted wiring, down from 38.5 fF (`make layout`). The script that draws it has 444 lines, against the 300 of the plan (see the note on the compact column). Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
 
 The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (3.08 and 1.45 mV at tt, 2.62 and 2.61 mV at ss_cold, 14.9 and 15.6 mV at ff_hot, where the figure holds the latch's own kickback as it decides on an empty read). The settling bench's budget, the first strobe less the time after which V3 of every forced cell stays 30 mV past its trip point, is met at tt and ff_hot (3.3 to 4.4 us to spare) and missed at ss_cold by 4.8 and 0.2 us. At tt the block currents are 0.50 and 0.53 uA for the reference, 4.9 and 5.7 uA for the bias tree, 1.6 and 2.1 uA for the followers, 2.7 and 2.9 uA for the array and 1.6 and 1.5 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 11.3 and 12.8 uA misses the 10 uA budget. VPW forward biases the VMID bank's NMOS as well as the cells', and at ff_hot the bias tree draws 10.7 and 11.6 uA and the whole macro 24.9 and 26.8 uA while awake (the specification sets the active current at tt only). The rails miss their wake budgets (wake bench at tt: VBIAS overshoots by up to 86 mV and the slowest rail leaves its 1% band 2.7 us after EN, against 5 mV and 1.0 us). The largest forward bias of the cells' PMOS is 0.39 V at ss_cold, and VPW is 0.34 and 0.35 V at ss_cold, 0.33 V at tt and 0.28 V at ff_hot in the macro's awake operating point.
 

@@ -141,9 +141,9 @@ The model's bit error against the typical read over temperature and supply for b
 
 ## Layout
 
-![Drawn column](akaveil_column.png)
+![Drawn column](akaveil_column.png) ![One cell](akaveil_cell.png)
 
-The drawn column holds the follower, header and bleed at the top, 16 cells between two dummy cells, and the latch with its matching capacitor at the bottom. It measures 7004 um2 (from LVS) with 589 fF of extracted wiring. Stages 1 and 2 of every cell are a matched pair, and the latch input pair is interdigitated with dummies. The reference, the bias tree and the drivers are not drawn.
+The drawn column holds the latch with its matching capacitor at the bottom, 16 cells between two dummy cells in a deep n-well, and the follower and the VVDD decap at the top. It is 7.0 um wide, the width of a cell, and 172.0 um high, 1204 um2, with 351 fF of extracted wiring, 18.8 fF of it on READ (from `signoff run` of the column configuration and `make layout`). A cell is 7.0 um by 5.6 um (39.2 um2, against about 12.6 um2 for the 562 F2 of the paper on the self-regulated subthreshold inverter PUF at 0.15 um). Stages 1 and 2 of every cell are a matched pair, the latch is mirrored about its axis and its input pair is interdigitated with dummies. Every line that crosses the array leaves the column on both sides in metal 3, but 16 columns side by side were not drawn. The reference, the bias tree and the drivers are not drawn.
 
 ## Limitations
 
