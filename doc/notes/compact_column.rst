@@ -85,6 +85,11 @@ The script
 
 ``layout/akaveil_column.tcl`` has 444 lines, against the 300 that the plan sets for the whole column. The cell takes 135 of them, the latch 100, the follower and decap 77, the assembly of the column 82 and the shared procedures 47. Each of the 60 devices of the cell, the latch and the follower is painted as its own shapes, with the wires that keep the pairs matched and the latch's inputs balanced, and the script was shortened until it still reads as one statement a line in the cell and the assembly. Reaching 300 lines would take several statements on most lines of the cell as well, as in the latch and the follower. The miss is recorded here, and the line count was not traded against the matching.
 
+The read at ss_cold
+-------------------
+
+On the read bench (ideal rails) the compact column reads no cell against its operating point at any corner, and the weak forced cell pulls READ 47.2 and 37.8 mV past VMIDL at ss_cold (25.1 and 28.7 mV on the first drawing), 5.58 and 4.46 times the latch's offset. In the macro at ss_cold, 8 and 6 settled cells read against their operating point (1 and 2 on the first drawing). For die 2, row 0, column 0, READ, VMIDL, VMID and V2 and V3 of the cell were read from the macro bench's waveforms. The precharge pulls VMID from 347 to 232 mV, and READ and VMIDL start there, 115 mV below the cell's trip point (VM1 377 mV, V2 376 mV). As PRE opens, VMIDL falls 14 mV and READ 9 mV, because READ also carries the selected cell's V3 node, and READ then climbs to 238 mV against VMIDL's 219 mV. The bit reads 1 against the cell's decision. The smaller VMIDL (24 fF against 44 fF) makes the selected cell's node a larger share of READ, so the precharge edge is more differential than before. On that die the model's flip fraction misses the transistors' by 2.5 points, a row that the first drawing met (0.09 points), and CI fails on it. The fixes are the buffered midpoint of D8 and the dummy of a selected cell's node on VMIDL (E2 of the design review), neither of which is built.
+
 What is not drawn
 -----------------
 

@@ -76,7 +76,7 @@ You must enrol each die at 27 C and the typical supply, and store the key with h
 
 ## Characteristics
 
-Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. Macro figures come from `signoff sim` runs of the macro bench at each corner on 2026-12-23 after `make enroll`, on the revision that brought VPW, and the supply, reference and settling figures from `signoff sim` runs of that revision. The column-alone line sensitivity comes from a run of an earlier revision and was not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
+Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. The figures of the results table of the README come from the clean-clone CI run of 2026-12-23 on the compact column (commit 290b83d). The curves and the other tables of this datasheet come from runs of the revision that brought VPW, on the first drawing of the column, and were not made again on the compact column. The column-alone line sensitivity comes from a run of an earlier revision and was not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
