@@ -269,8 +269,8 @@ def schedule(parameters: dict[str, int], cycles: Sequence[int | None]) -> dict[s
 
     The wake wait holds PRE high, as the sequencer does, and is followed by one
     idle cycle with PRE low, so that the first cycle opens on a PRE rise. Each
-    cycle then raises PRE with its row (None for no row), drops PRE after
-    PRE_CYCLES, raises STROBE after EVAL_CYCLES more, and drops STROBE and the
+    cycle then raises PRE, drops it after PRE_CYCLES as its row (None for no
+    row) rises, raises STROBE after EVAL_CYCLES more, and drops STROBE and the
     row at the capture cycle.
     """
     for name in timing.PARAMETERS:
@@ -283,10 +283,11 @@ def schedule(parameters: dict[str, int], cycles: Sequence[int | None]) -> dict[s
     for index, row in enumerate(cycles):
         begin = start + index * period
         strobe = begin + (parameters["PRE_CYCLES"] + parameters["EVAL_CYCLES"]) * CLOCK_S
-        changes["pre"] += [(begin, 1), (begin + parameters["PRE_CYCLES"] * CLOCK_S, 0)]
+        release = begin + parameters["PRE_CYCLES"] * CLOCK_S
+        changes["pre"] += [(begin, 1), (release, 0)]
         changes["strobe"] += [(strobe, 1), (strobe + CLOCK_S, 0)]
         if row is not None:
-            changes[f"row{row}"] += [(begin, 1), (strobe + CLOCK_S, 0)]
+            changes[f"row{row}"] += [(release, 1), (strobe + CLOCK_S, 0)]
     return changes
 
 

@@ -120,7 +120,8 @@ module akaveil_sequencer_tb #(
                 slot = scan - r * ROW_CYCLES;
                 expected_pre    = slot <= PRE_CYCLES;
                 expected_strobe = slot == ROW_CYCLES - 1;
-                if (slot < ROW_CYCLES) begin
+                // The row is selected from PRE's fall to the capture
+                if (slot > PRE_CYCLES && slot < ROW_CYCLES) begin
                     expected_row = 16'(1) << r;
                 end
             end

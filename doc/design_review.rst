@@ -178,7 +178,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - D3
      - The precharge level depends on the previous row, because the READ lines share their charge with VPRE, and VPRE sat up to 9.9 mV below VMID.
      - moderate
-     - VMIDL is precharged from VMID together with READ through a matched switch, and floats with it. VPRE and its bank are gone. ROW rises with PRE, so the row edge falls inside the precharge.
+     - VMIDL is precharged from VMID together with READ through a matched switch, and floats with it. VPRE and its bank are gone. ROW first rose with PRE, so that the row edge fell inside the precharge; it now rises as PRE falls (D8).
      - read bench (READ - VMIDL as PRE falls in every row), valid_bits rows
      - covered
    * - D4
@@ -206,11 +206,11 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - fault entry of signoff/akaveil.toml, wall time of a clean-clone CI run
      - covered
    * - D8
-     - Each precharge joins the 16 READ lines to the unbuffered VMID, and READ lines of cells that read 0 sit near 0 V, so VMID sags from 348 mV to 130 to 310 mV by the end of the precharge at ss_cold. The latch then decides at a common mode near 130 mV, where cells 31, 7.8 and 5.2 mV below VMIDL read 1, and the precharge level lies far from the cells' trip point.
+     - Each precharge joins the 16 READ lines to the unbuffered VMID, and READ lines of cells that read 0 sit near 0 V, so VMID sags from 348 mV to 130 to 310 mV by the end of the precharge at ss_cold. The latch then decides at a common mode near 130 mV, where cells 31, 7.8 and 5.2 mV below VMIDL read 1, and the precharge level lies far from the cells' trip point. On the compact column the waveforms showed the larger part of the sag to come from the selected row: at row 0, with every READ line already at VMID, VMID fell from 347 to 236 mV in the 300 ns that ROW and PRE were both high, because the 16 selected cells drove it through their read lines. Cells whose stage-3 output sat at 24 to 107 mV then started at or below it and read against their operating point.
      - serious
-     - Proposed: buffer the midpoint and size its capacitor from the charge of 16 read lines, as the architecture describes for the bias tree's midpoints, and judge the latch at the common mode that the precharge leaves. Not built.
-     - macro bench waveforms of READ, VMIDL and VMID at ss_cold (recorded in the note on stage 2 at ss_cold)
-     - open
+     - ROW rises as PRE falls, so the precharge holds only the read lines' charge, which the VMID bank restores within the precharge (VMID within 10 mV of its level as PRE falls at ss_cold). A buffered midpoint, as the architecture describes for the bias tree, was not needed for this and is not built.
+     - macro bench at every corner on both dies (valid_bits, model_agreement and population_agreement rows, and the count of settled cells read against their operating point), sequencer bench (ROW against PRE at every cycle)
+     - covered
    * - D9
      - The compact column holds 173 fF of VNW and 59 fF of VPW a column, against 546 and 288 fF in the first drawing, while READ still couples 3.3 and 1.4 fF into them. The wells' followers pull up hard but down only through their bleed, so the read lines' swing at each row lifts the wells, and through them the bias tree. At ss_cold on die 2 every VVDD sat 5.4 to 5.8 mV above the operating point at row 15's capture, and the macro bench stopped on its 5 mV agreement check.
      - serious

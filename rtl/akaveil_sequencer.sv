@@ -81,16 +81,16 @@ module akaveil_sequencer #(
                 SCAN: begin
                     phase <= phase + 1'b1;
 
-                    // Select the row during the precharge
-                    // The precharge absorbs the row switch's kick and the
-                    // charge of the cell's stage-3 node on both latch inputs.
+                    // Precharge with every row off, then select the row as PRE falls
+                    // A row selected during the precharge drove the shared VMID through
+                    // all 16 read lines, and at ss_cold pulled it down by up to 240 mV.
                     if (phase == '0) begin
                         pre <= 1'b1;
-                        row <= 16'(1) << row_index;
                     end
 
                     if (phase == PHASE_BITS'(PRE_CYCLES)) begin
                         pre <= 1'b0;
+                        row <= 16'(1) << row_index;
                     end
 
                     if (phase == PHASE_BITS'(STROBE_PHASE)) begin

@@ -19,7 +19,7 @@ FIRST_STROBE = 3.7e-6
 EN_FALL = FIRST_STROBE + 15 * ROW_PERIOD + 2 * PERIOD
 STOP = EN_FALL + 2.5e-6
 PRE_LEAD = 2 * PERIOD
-ROW_LEAD = 3 * PERIOD
+ROW_LEAD = PRE_LEAD
 ROW_HOLD = PERIOD
 LEVELS = {"vbp": 1.25, "vbias": 0.95, "vmid": 0.38, "vnw": 0.33, "vpw": 0.36}
 LEVELS.update({f"vvdd{column}": 0.45 for column in range(16)})
@@ -94,9 +94,9 @@ def synthetic_read(
     output volts as {(row, column): volts}, node_shapes replaces a node as
     {name: function of time}. PRE rises with EN, falls 200 ns before each
     strobe and rises again 200 ns after it, except after row 15 and in the
-    rows of skip_precharge, where it stays high. ROW[r] rises 300 ns before
-    the strobe of row r, with PRE after the previous row, and falls 100 ns
-    after it, except in the rows of skip_rows. READ follows VMIDL (0.38 V)
+    rows of skip_precharge, where it stays high. ROW[r] rises as PRE falls
+    before the strobe of row r, and falls 100 ns after it, except in the rows
+    of skip_rows. READ follows VMIDL (0.38 V)
     and moves 20 mV toward the key bit from 10 ns after PRE falls until the
     next PRE rise. read_bumps and reference_bumps add (start, stop, volts)
     plateaus to READ and VMIDL as {column: [...]}, and stage3_shapes replaces
@@ -143,7 +143,7 @@ def synthetic_read(
             pre_steps.append((edge + PRE_LEAD, VDDD))
     pre = ramps(time, 0.0, pre_steps)
 
-    # Select each row from its PRE rise until after its capture
+    # Select each row from its PRE fall until after its capture
     rows = []
     for row in range(16):
         edge = strobe_times()[row]

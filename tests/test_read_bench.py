@@ -40,7 +40,7 @@ def step(time, at, height):
 # Sequence
 
 def test_schedule_follows_the_sequencer():
-    print("PRE, STROBE and ROW change at the sequencer's cycles, with the wake wait and one idle cycle first")
+    print("PRE, STROBE and ROW change at the sequencer's cycles, with the wake wait and one idle cycle first, and each row rises as PRE falls")
     parameters = {"WAKE_CYCLES": 37, "PRE_CYCLES": 3, "EVAL_CYCLES": 8}
     changes = read_bench.schedule(parameters, [None, *range(16)])
     clock = 100e-9
@@ -48,9 +48,9 @@ def test_schedule_follows_the_sequencer():
     assert changes["pre"][:3] == [(0.0, 1), (pytest.approx(38 * clock), 0), (pytest.approx(first), 1)]
     assert changes["pre"][3] == (pytest.approx(first + 3 * clock), 0)
     assert changes["strobe"][1:3] == [(pytest.approx(first + 11 * clock), 1), (pytest.approx(first + 12 * clock), 0)]
-    assert changes["row0"] == [(0.0, 0), (pytest.approx(first + 13 * clock), 1),
+    assert changes["row0"] == [(0.0, 0), (pytest.approx(first + 16 * clock), 1),
                                (pytest.approx(first + 25 * clock), 0)]
-    assert changes["row15"][1][0] == pytest.approx(first + 16 * 13 * clock)
+    assert changes["row15"][1][0] == pytest.approx(first + 16 * 13 * clock + 3 * clock)
     assert read_bench.schedule_stop(parameters, [None, *range(16)]) == pytest.approx(first + 17 * 13 * clock)
 
 

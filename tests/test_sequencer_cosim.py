@@ -208,9 +208,9 @@ def test_row_slots(run):
     for r in range(ROWS):
         rises, falls = edges(run, f"ROW{r}")
         assert len(rises) == 1 and len(falls) == 1, (r, rises, falls)
-        assert_near(rises[0], row_edge_ns(r), f"ROW{r} rise")
+        assert_near(rises[0], row_edge_ns(r) + PRE_CYCLES * PERIOD_NS, f"ROW{r} rise")
         assert_near(falls[0], row_edge_ns(r) + (ROW_CYCLES - 1) * PERIOD_NS, f"ROW{r} fall")
-    progress(f"every row is high from cycle 0 to cycle {ROW_CYCLES - 1} of its own slot, through PRE")
+    progress(f"every row is high from cycle {PRE_CYCLES}, as PRE falls, to cycle {ROW_CYCLES - 1} of its own slot")
 
 
 def test_precharge_and_strobe(run):

@@ -88,7 +88,39 @@ The script
 The read at ss_cold
 -------------------
 
-On the read bench (ideal rails) the compact column reads no cell against its operating point at any corner, and the weak forced cell pulls READ 47.2 and 37.8 mV past VMIDL at ss_cold (25.1 and 28.7 mV on the first drawing), 5.58 and 4.46 times the latch's offset. In the macro at ss_cold, 8 and 6 settled cells read against their operating point (1 and 2 on the first drawing). For die 2, row 0, column 0, READ, VMIDL, VMID and V2 and V3 of the cell were read from the macro bench's waveforms. The precharge pulls VMID from 347 to 232 mV, and READ and VMIDL start there, 115 mV below the cell's trip point (VM1 377 mV, V2 376 mV). As PRE opens, VMIDL falls 14 mV and READ 9 mV, because READ also carries the selected cell's V3 node, and READ then climbs to 238 mV against VMIDL's 219 mV. The bit reads 1 against the cell's decision. The smaller VMIDL (24 fF against 44 fF) makes the selected cell's node a larger share of READ, so the precharge edge is more differential than before. On that die the model's flip fraction misses the transistors' by 2.5 points, a row that the first drawing met (0.09 points), and CI fails on it. The fixes are the buffered midpoint of D8 and the dummy of a selected cell's node on VMIDL (E2 of the design review), neither of which is built.
+On the read bench (ideal rails) the compact column reads no cell against its operating point at any corner, and the weak forced cell pulls READ 47.2 and 37.8 mV past VMIDL at ss_cold (25.1 and 28.7 mV on the first drawing), 5.58 and 4.46 times the latch's offset. In the macro at ss_cold (CI of the first compact revision), 8 and 6 settled cells read against their operating point (1 and 2 on the first drawing), and on die 2 the model's flip fraction missed the transistors' by 2.5 points, a row that the first drawing met (0.09 points), so CI failed.
+
+The first reading of die 2, row 0, column 0 put this down to the precharge edge: VMID fell from 347 to 232 mV, and as PRE opened VMIDL fell 14 mV and READ, which carries the selected cell's V3 node, 9 mV. The waveforms of all six misread cells of that die (READ, VMIDL, VMID, V2 and V3 around each strobe) then showed the cause. At row 0 every READ line had sat at VMID through the wake, yet VMID fell from 347 to 298 mV in the first 100 ns after ROW0 and PRE rose together, and to 236 mV by PRE's fall: the 16 selected cells drove VMID through their read lines for the whole precharge. At the later rows VMID stood at 100 to 236 mV as PRE fell. The six cells' stage-3 outputs sat at 24 to 107 mV at their operating points, so READ started at or just above them. Rows 10/12 and 0/0 started below or near their V3 and rose 10 and 20 mV against VMIDL; rows 6/12, 7/11 and 7/15 fell only 3 to 14 mV, and the latch, deciding at a common mode of 90 to 190 mV, read them against it. At tt the same overlap pulled VMID from 326 to 244 mV.
+
+Two timings were run in the macro at ss_cold on both dies, with nothing else changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ROW rises
+     - VMID as PRE falls (die 2)
+     - settled cells read against their operating point
+     - valid_bits
+     - wake_us
+   * - with PRE (3 cycles before it falls)
+     - 100 to 236 mV
+     - 8, 6
+     - 248, 250
+     - 6.2, 6.2
+   * - 1 cycle before PRE falls
+     - 235 mV at row 1 (VMID fell 70 mV in the first 50 ns of the row)
+     - 7, 3
+     - 249, 253
+     - 6.2, 6.2
+   * - as PRE falls
+     - within 10 mV of 347 mV
+     - 1, 0
+     - 255, 256
+     - 6.2, 4.9
+
+ROW now rises as PRE falls (design review, D8). The row switch's own kick then lands on READ alone, in the direction that helps a cell that pulls READ up, the weak side at ss_cold. The cell left on die 1 (row 0, column 3) shows both effects: its V2 sat 23 mV below its operating point at row 0, so V3 waited 5 mV below VMID instead of at 52 mV, and 5 ns after PRE fell READ stood 25 mV above VMIDL; it fell back to 3.6 mV above by the strobe and read 1 against its operating point. The size of the row edge's kick with a cell selected has not been measured on its own (finding E5 of the design review asks for each edge's kick up to the latch's decision). On the read bench the forced cells, which pull READ up, now reach 87.1 and 71.5 mV at ss_cold (10.3 and 8.4 times the latch's offset).
+
+The macro figures of this section come from ``signoff sim`` runs of the macro bench at ss_cold on both fixed-seed dies with the extracted compact column, one run for each timing, and the read bench's from ``signoff sim`` of the read bench at every corner with the new timing.
 
 What is not drawn
 -----------------

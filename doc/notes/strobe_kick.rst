@@ -17,4 +17,6 @@ With the row selected during the precharge, a decided cell already pulls READ th
 
 The read bench also sizes the window. Its cell at three times its noise pulls READ 13.2 and 9.8 mV past VMIDL by the strobe at ss_cold, and its cell of 3 mV against a stage-3 trip point 10 mV away 26.8 and 22.0 mV, against a latch offset of 8.2 mV (one sigma, from the schematic latch's sensitivity to each device's threshold). The first cell reaches 1.6 and 1.2 times the offset where the read window needs 3. A longer evaluation would push the first strobe past the 5 us wake unless the wake wait shrinks, so the default timing (37, 3, 8) is kept, and the row stays open as one attempt.
 
+Later, on the compact column, the row was taken out of the precharge again. With ROW raised with PRE, the 16 selected cells drove the one VMID through their read lines for the whole precharge, and at ss_cold pulled it from 347 mV to between 100 and 236 mV by the time PRE fell, so READ and VMIDL were sampled at or below the stage-3 output of cells that read 0 (see the note on the compact column, the read at ss_cold). ROW now rises on the clock edge on which PRE falls. The row switch's own kick then lands on READ alone, in the direction that favours a cell pulling READ up, and the charge of the cell's stage-3 node divides into READ toward the cell's side.
+
 The figures in this note come from ``make layout`` (capacitance extraction of the drawn column), from the review's macro runs at tt and ss_cold on both fixed-seed dies of the extracted column before the change, from ``make corners`` on 2026-12-22 after it, and from ``signoff sim`` runs of the short read bench (extracted column, its own die) at every corner.

@@ -64,8 +64,8 @@ A read starts when start is sampled high in idle. The sequencer raises en and PR
 |---|---|---|
 | start | 1 | EN rises. EN_B falls, the headers turn on, and the reference and bias tree start. PRE rises and holds every READ and VMIDL at VMID. |
 | wait | WAKE_CYCLES | The bias nodes, VNW, every VVDD and the cells settle. |
-| row r, precharge | PRE_CYCLES | ROW[r] rises with PRE. READ and VMIDL are held at VMID with the cell connected. |
-| row r, evaluation | EVAL_CYCLES | PRE falls. VMIDL holds the precharge level and READ moves toward the selected cell's stage-3 output. |
+| row r, precharge | PRE_CYCLES | PRE rises with every row off. READ and VMIDL are held at VMID. |
+| row r, evaluation | EVAL_CYCLES | PRE falls and ROW[r] rises. VMIDL holds the precharge level and READ moves toward the selected cell's stage-3 output. |
 | row r, strobe | 1 | STROBE rises and the latches decide. |
 | row r, capture | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
 | done | 1 | EN falls, done rises and the key holds. |
