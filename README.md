@@ -20,40 +20,40 @@ sequencer (SystemVerilog, 10 MHz bench clock): start, en, wait, 16 row reads, ke
 
 ## Results
 
-Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. Every transistor row comes from the clean-clone CI run of 2026-12-23 on the compact column (commit 290b83d), after `make enroll` on that revision. The sequencer rows and the flow come from `signoff sim` runs of 2026-12-22, on the same RTL. The column-alone row comes from the CI run of the revision that first drew the column, and was not run again here. Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
+Every transistor figure below comes from the extracted column with the reference, the bias tree and the drivers as schematics. Every transistor row, the sequencer rows and the flow come from the clean-clone CI run of 2026-12-23 on the compact column with each row selected as PRE falls (commit 429e06c), after `make enroll` on that revision. The column-alone row comes from the CI run of the revision that first drew the column, and was not run again here. Model rows come from the key model on the parameter files of the same macro runs. Each cell gives the two fixed-seed dies. A dash means that the specification sets the row at other corners only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.601 | 0.641 to 0.662 | 0.489 to 0.506 | met |
 | Line sensitivity (mV/V) | at most 20 | 9.2 to 10.9 | 9.9 to 11.7 | 9.2 to 10.8 | met |
 | Line sensitivity, extracted column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | met |
-| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 6.2, 6.2 | 4.9, 4.9 | missed at ss_cold |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 6, 7 | 6, 3 | met |
-| Valid bits | 256 | 256, 256 | 248, 250 | 256, 256 | missed at ss_cold |
-| Fraction of ones | 0.40 to 0.60 | 0.516, 0.488 | - | - | met |
-| Active analog current (uA) | at most 20 | 10.5, 12.0 | - | - | met |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 6.2, 4.9 | 4.9, 4.9 | missed at ss_cold, die 1 |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 4, 2 | 4, 3 | met |
+| Valid bits | 256 | 256, 256 | 255, 256 | 256, 256 | missed at ss_cold, die 1 |
+| Fraction of ones | 0.40 to 0.60 | 0.496, 0.484 | - | - | met |
+| Active analog current (uA) | at most 20 | 10.1, 11.5 | - | - | met |
 | Powered-down analog current (nA) | at most 100 | - | - | 4.2, 4.7 | met |
 | Typical read against the enrolled key (bits) | 0 | 0, 0 | - | - | met |
 | Reference start-up (us) | at most 1.5 | 0.46 to 0.57 | 0.47 to 0.66 | 0.38 to 0.48 | met |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | met |
-| Model flip fraction against the transistors' (points, model) | at most 2 | 0.50, 0.26 | 0.93, 2.51 | 1.36, 0.50 | missed at ss_cold, die 2 |
-| 10,000 model dies against the transistors (points, model) | at most 2 | 0.50, 0.26 | 0.94, 2.51 | 1.36, 0.50 | missed at ss_cold, die 2 |
+| Model flip fraction against the transistors' (points, model) | at most 2 | 0.50, 0.26 | 0.15, 0.56 | 0.58, 0.50 | met |
+| 10,000 model dies against the transistors (points, model) | at most 2 | 0.50, 0.26 | 0.15, 0.56 | 0.57, 0.50 | met |
 | Read bench, non-marginal cells read against their operating point | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Read bench, forced cell's READ - VMIDL over the latch's offset | at least 3 (ss_cold) | 7.65, 5.53 | 5.58, 4.46 | 8.29, 5.95 | met |
+| Read bench, forced cell's READ - VMIDL over the latch's offset | at least 3 (ss_cold) | 10.42, 7.74 | 10.28, 8.44 | 8.96, 6.05 | met |
 | Sequencer testbench failures, four parameter sets | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (bits) | 0 | 0 | | | met |
-| Flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 75.2, 0.199 | | | met |
+| Flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 75.1, 0.207 | | | met |
 | Flow routing violations | 0 | 0 | | | met |
 
-The last two transistor rows are the project's own, on the short read bench (one extracted column on ideal rails, another die than the macro's). The forced-cell row gives the cell at three times its noise, which pulls READ 76.0 and 55.2 mV past VMIDL by the strobe at tt, 47.2 and 37.8 mV at ss_cold and 104.8 and 75.1 mV at ff_hot (25.1 and 28.7 mV at ss_cold on the first drawing). The cell of 3 mV against a stage-3 trip point 10 mV away reaches 12.6 and 10.5 times the offset at tt, 10.7 and 10.1 at ss_cold and 9.4 and 6.9 at ff_hot. The latch's offset is estimated at 8.5 mV (one sigma) at ss_cold, 10.0 mV at tt and 12.6 mV at ff_hot from the schematic latch's sensitivity to each device's threshold.
+The last two transistor rows are the project's own, on the short read bench (one extracted column on ideal rails, another die than the macro's). The forced-cell row gives the cell at three times its noise, which pulls READ 103.6 and 77.3 mV past VMIDL by the strobe at tt, 87.1 and 71.5 mV at ss_cold and 113.2 and 76.5 mV at ff_hot (47.2 and 37.8 mV at ss_cold with the row selected through the precharge, 25.1 and 28.7 mV on the first drawing). The cell of 3 mV against a stage-3 trip point 10 mV away reaches 16.5 and 14.2 times the offset at tt, 16.8 and 16.1 at ss_cold and 10.1 and 7.1 at ff_hot. Both forced cells pull READ up, the side that the row edge's kick now helps (see below). The latch's offset is estimated at 8.5 mV (one sigma) at ss_cold, 10.0 mV at tt and 12.6 mV at ff_hot from the schematic latch's sensitivity to each device's threshold.
 
-The model predicts from the same runs a native bit error of 0.60% and 0.79% at tt and a mean inter-die Hamming distance of 49.75% and 49.93% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
+The model predicts from the same runs a native bit error of 0.50% and 0.26% at tt and a mean inter-die Hamming distance of 49.95% and 49.95% over 10,000 dies. Its sweep over temperature and supply (`make ber`, recorded in `doc/results/ber_sweep.md`) was made on the macro runs of the revision before the sampled reference and was not run again. The paper on the self-regulated subthreshold inverter PUF measured a native bit error of 0.30% and 0.12% more per 10 C in 65 nm. Note that every bit error here rests on the cells' `.noise` estimate.
 
 The drawn column is 1204 um2 (7.0 by 172.0 um, from `signoff run` of the column configuration), down from 8580 um2, and its cell is 7.0 by 5.6 um (39.2 um2, against 277 um2 before). READ carries 18.8 fF of extracted wiring, down from 38.5 fF (`make layout`). The script that draws it has 444 lines, against the 300 of the plan (see the note on the compact column). Its line-sensitivity row, one column alone on the schematic bias tree, has its own configuration, `signoff/akaveil_column.toml`.
 
-The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (9.8 and 9.5 mV at tt, 2.4 and 1.4 mV at ss_cold, 28.8 and 27.8 mV at ff_hot, against 3.1, 1.4, 2.6, 2.6, 14.9 and 15.6 mV on the first drawing; the compact latch couples STROBE and CKB 0.05 and 0.04 fF more into VMIDL than into READ). The settling bench's budget is met at tt and ff_hot (2.2 to 4.2 us to spare) and missed at ss_cold by 0.29 and 0.54 us. At tt the block currents are 0.50 and 0.53 uA for the reference, 4.9 and 5.7 uA for the bias tree, 1.5 and 2.0 uA for the followers, 2.7 and 2.9 uA for the array and 0.86 and 0.86 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 10.5 and 12.0 uA misses the 10 uA budget. The rails miss their wake budgets (wake bench: VBIAS overshoots by up to 92 mV at tt and the slowest rail leaves its 1% band 2.9 us after EN at ss_cold, against 5 mV and 1.0 us).
+The stretch rows were measured in the same runs. Line sensitivity (stretch 6 mV/V) and wake-up (stretch 1 us) are missed at every corner, and so is the read bench's 2 mV budget for the kick of a PRE or STROBE edge (9.8 and 9.5 mV at tt, 2.4 and 1.4 mV at ss_cold, 28.8 and 27.8 mV at ff_hot, against 3.1, 1.4, 2.6, 2.6, 14.9 and 15.6 mV on the first drawing; the compact latch couples STROBE and CKB 0.05 and 0.04 fF more into VMIDL than into READ). The settling bench's budget is met at tt and ff_hot (2.2 to 4.2 us to spare) and missed at ss_cold by 0.29 and 0.54 us. At tt the block currents are 0.50 and 0.53 uA for the reference, 4.6 and 5.4 uA for the bias tree, 1.5 and 2.0 uA for the followers, 2.6 and 2.8 uA for the array and 0.85 and 0.86 uA for the latches, against budgets of 2, 3, 2, 2 and 1 uA, and the total of 10.1 and 11.5 uA misses the 10 uA budget. The rails miss their wake budgets (wake bench: VBIAS overshoots by up to 92 mV at tt and the slowest rail leaves its 1% band 2.9 us after EN at ss_cold, against 5 mV and 1.0 us).
 
-The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). Every row is met at tt and ff_hot. At ss_cold 6 and 8 settled cells read against their operating point. The waveforms of die 2, row 0, column 0 show the cause: the precharge pulls the unbuffered VMID from 347 to 232 mV, so READ and VMIDL start 115 mV below the cell's trip point, and as PRE opens VMIDL falls 14 mV and READ, which carries the selected cell's node, 9 mV, so READ ends 19.8 mV above VMIDL against the cell's decision (findings D8 and D9 of the design review, and the note on the compact column). On that die the model's flip fraction then misses the transistors' by 2.5 points, which fails CI. Every other open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
+The simulated line sensitivity may be optimistic, because the kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero). With every native at 0.5 um the line sensitivity came to 7.6 to 10.9 mV/V, but VVDD rose by about 80 mV (see the note on the native follower). Every row is met at tt and ff_hot. Each row is now selected as PRE falls. While the row was selected through the precharge, the 16 selected cells drove the one VMID through their read lines and pulled it from 347 mV to between 100 and 236 mV at ss_cold, so cells whose stage-3 output sat at 24 to 107 mV were sampled at or below it, and 8 and 6 settled cells read against their operating point (CI of commit 290b83d; finding D8 of the design review, and the note on the compact column). Now VMID stays within 10 mV of its level as PRE falls (macro bench waveforms at ss_cold, die 2), and 1 and 0 cells read against their operating point. The one left, row 0, column 3 of die 1, still had its stage-2 output 23 mV from its operating point at row 0, and the row edge, which now lands on READ alone, lifted READ 25 mV above VMIDL. Every other open row, with its best figure, is listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, has the ports, the timing and the main curves.
 
 ## Getting started
 

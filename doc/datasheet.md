@@ -76,29 +76,29 @@ You must enrol each die at 27 C and the typical supply, and store the key with h
 
 ## Characteristics
 
-Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. The figures of the results table of the README come from the clean-clone CI run of 2026-12-23 on the compact column (commit 290b83d). The curves and the other tables of this datasheet come from runs of the revision that brought VPW, on the first drawing of the column, and were not made again on the compact column. The column-alone line sensitivity comes from a run of an earlier revision and was not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
+Every transistor figure comes from the extracted column with the reference, the bias tree and the drivers as schematics. The table below and the results table of the README come from the clean-clone CI run of 2026-12-23 on the compact column with each row selected as PRE falls (commit 429e06c), after `make enroll` on that revision. The curves and the model tables further down come from runs of earlier revisions, named with each, and were not made again on the compact column. The column-alone line sensitivity comes from a run of an earlier revision and was not run again. Each cell gives the two fixed-seed dies. The source column says whether a figure comes from the extracted layout, the schematic or the model.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.607 | 0.642 to 0.665 | 0.490 to 0.516 | extracted, supply bench |
-| Line sensitivity (mV/V) | at most 20 | 9.5 to 11.0 | 9.9 to 11.6 | 9.4 to 10.8 | extracted, supply bench |
+| Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.601 | 0.641 to 0.662 | 0.489 to 0.506 | extracted, supply bench |
+| Line sensitivity (mV/V) | at most 20 | 9.2 to 10.9 | 9.9 to 11.7 | 9.2 to 10.8 | extracted, supply bench |
 | Line sensitivity, column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | extracted, column_supply bench |
-| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 4.9, 6.2 | 4.9, 4.9 | extracted, macro bench |
-| Bits flipped against the typical read | at most 12 | 0, 0 | 1, 3 | 4, 4 | extracted, macro bench |
-| Valid bits | 256 | 256, 256 | 239, 238 | 256, 256 | extracted, macro bench |
-| Fraction of ones | 0.40 to 0.60 | 0.555, 0.531 | | | extracted, macro bench |
-| Active analog current (uA) | at most 20 | 11.3, 12.8 | 7.5, 8.8 | 24.9, 26.8 | extracted, macro bench |
-| Powered-down analog current (nA) | at most 100 | 2.2, 2.3 | 2.5, 2.6 | 3.8, 4.3 | extracted, macro bench |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 6.2, 4.9 | 4.9, 4.9 | extracted, macro bench |
+| Bits flipped against the typical read | at most 12 | 0, 0 | 4, 2 | 4, 3 | extracted, macro bench |
+| Valid bits | 256 | 256, 256 | 255, 256 | 256, 256 | extracted, macro bench |
+| Fraction of ones | 0.40 to 0.60 | 0.496, 0.484 | 0.512, 0.492 | 0.504, 0.488 | extracted, macro bench |
+| Active analog current (uA) | at most 20 | 10.1, 11.5 | 6.1, 7.3 | 23.9, 25.8 | extracted, macro bench |
+| Powered-down analog current (nA) | at most 100 | 2.2, 2.5 | 1.9, 2.0 | 4.2, 4.7 | extracted, macro bench |
 | Reference start-up (us) | at most 1.5 | 0.46 to 0.57 | 0.47 to 0.66 | 0.38 to 0.48 | schematic, reference bench |
 | Reference loop gain (dB) | at most -3 | -7.5 to -7.2 | -7.3 to -7.0 | -7.7 to -7.4 | schematic, reference bench |
-| EN to V3 of the slowest forced cell 30 mV past its trip point (us) | first strobe, 4.9 (budget) | 1.59, 1.55 | 9.73, 5.14 | 0.53, 0.54 | extracted, settling bench |
-| Largest forward bias of the cell PMOS (mV) | 400 (design) | 322, 317 | 391, 387 | 197, 186 | extracted, macro bench |
-| VPW, forward bias of the cell NMOS (mV) | 400 (design) | 326, 330 | 342, 351 | 279, 278 | extracted, macro bench (awake operating point) |
-| Model flip fraction (%) | | 0.60, 0.79 | 0.80, 1.08 | 1.13, 1.37 | model |
-| Model against the transistors (points) | at most 2 | 0.60, 0.79 | 0.41, 0.09 | 0.44, 0.20 | model |
-| 10,000 model dies against the transistors (points) | at most 2 | 0.61, 0.79 | 0.41, 0.09 | 0.43, 0.19 | model |
+| EN to V3 of the slowest forced cell 30 mV past its trip point (us) | first strobe, 4.9 (budget) | 1.35, 2.66 | 5.19, 5.44 | 0.68, 1.12 | extracted, settling bench |
+| Largest forward bias of the cell PMOS (mV) | 400 (design) | 311, 307 | 379, 378 | 178, 168 | extracted, macro bench |
+| VPW, forward bias of the cell NMOS (mV) | 400 (design) | 326, 331 | 342, 351 | 282, 281 | extracted, macro bench (awake operating point) |
+| Model flip fraction (%) | | 0.50, 0.26 | 1.41, 0.22 | 0.99, 1.67 | model |
+| Model against the transistors (points) | at most 2 | 0.50, 0.26 | 0.15, 0.56 | 0.58, 0.50 | model |
+| 10,000 model dies against the transistors (points) | at most 2 | 0.50, 0.26 | 0.15, 0.56 | 0.57, 0.50 | model |
 
-The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. Note that at ff_hot VPW forward biases the NMOS of the cells and of the bias tree's midpoint bank at 70 C, and the awake current is then 24.9 and 26.8 uA. At ss_cold one row of each die has a VVDD 0.01% outside its 1% band, and three settled cells read against their operating point, because each precharge pulls the unbuffered midpoint VMID down to 130 to 310 mV and the latch decides wrongly at that common mode. The forced cells of the settling bench at ss_cold are timed on the column's own die, which is not the macro's.
+The specification sets the fraction of ones and the active current at tt, and the powered-down current at ff_hot. The other corners are given for your own budgets. Note that at ff_hot VPW forward biases the NMOS of the cells and of the bias tree's midpoint bank at 70 C, and the awake current is then 23.9 and 25.8 uA. At ss_cold one cell of die 1 (row 0, column 3) reads against its operating point, because its stage-2 output had not settled by row 0 and the row edge, which lands on READ alone, lifted READ above VMIDL; so die 1's first fully valid row is row 1. The forced cells of the settling bench at ss_cold are timed on the column's own die, which is not the macro's.
 
 ## Model predictions
 
@@ -115,7 +115,7 @@ The model takes its parameters from the macro bench's own operating points and o
 | Follower supply slope at tt (mV/V) | 10.9 | 10.8 | |
 | Follower temperature slope at tt (mV/C) | -1.06 | -1.05 | |
 
-These figures come from `make ber` on the tt runs of `make corners` of the revision before the sampled reference (recorded in `doc/results/ber_sweep.md`) and from that macro bench's own output. They were not run again on this revision, whose tt runs give a native bit error of 0.60% and 0.79% and an inter-die distance of 49.75% and 49.93%. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
+These figures come from `make ber` on the tt runs of `make corners` of the revision before the sampled reference (recorded in `doc/results/ber_sweep.md`) and from that macro bench's own output. They were not run again on this revision, whose tt runs (CI of commit 429e06c) give a native bit error of 0.50% and 0.26% and an inter-die distance of 49.95% and 49.95%. The sweep extrapolates one step of 10 C and one of 0.1 V linearly. The worst figure stays far inside the specification's 5%, but note that it holds only the cells' noise and drift, and not the read failure at ss_cold.
 
 ## Curves
 
@@ -149,5 +149,5 @@ The drawn column holds the latch with its matching capacitor at the bottom, 16 c
 
 - The noise of the cells is an estimate from ngspice's `.noise` at the operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every bit error in this datasheet rests on that estimate.
 - The kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero), so the simulated line sensitivity may be optimistic. With every native at 0.5 um, in a bin that models DIBL, the line sensitivity came to 7.6 to 10.9 mV/V.
-- At ss_cold weak cells cannot pull the drawn READ line past VMID within the evaluation, so the read at that corner misses the wake, validity and flip rows of the specification. The model sees the cells' decisions and not the read, so it does not predict those flips either.
+- At ss_cold a cell whose stage 2 has not settled by its row can read against its operating point (one cell of die 1 in row 0), so the read at that corner misses the wake and validity rows of the specification on that die. The model sees the cells' settled decisions and not the read, so it does not predict such a flip.
 - The supply and temperature sweeps of the model extrapolate one step of each kind linearly.
