@@ -327,11 +327,10 @@ def precharged_bits(precharge_error: np.ndarray, op_stage3=None, op_vmid: float 
     then, and the sample holds the level that they leave, before their charge
     injection.
 
-    The row rises on the clock edge on which PRE falls, and the row line's
-    driver can be the faster, so a decided cell may already pull READ through
-    the switch's resistance at the sample. That part leans the way the cell
-    reads and is not an error, so only a difference against the cell's
-    operating point is judged. A marginal cell, or a read with no operating
+    The row rises on the clock edge on which PRE falls, so the sample may
+    already hold the start of a decided cell's pull through the row switch.
+    That part leans the way the cell reads and is not an error, so only a
+    difference against the cell's operating point is judged. A marginal cell, or a read with no operating
     point, is judged on the magnitude.
     """
     error = _cell_array("READ - VMIDL", precharge_error)
