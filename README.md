@@ -27,9 +27,9 @@ Every transistor figure below comes from the extracted column with the reference
 | Virtual supply VVDD (V) | 0.33 to 0.70 | 0.582 to 0.601 | 0.641 to 0.662 | 0.489 to 0.506 | met |
 | Line sensitivity (mV/V) | at most 20 | 9.2 to 10.9 | 9.9 to 11.7 | 9.2 to 10.8 | met |
 | Line sensitivity, extracted column alone (mV/V) | at most 20 | 10.6, 11.0 | 10.2, 10.6 | 10.7, 11.5 | met |
-| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 6.2, 4.9 | 4.9, 4.9 | missed at ss_cold, die 1 |
+| Enable to first valid row (us) | at most 5 | 4.9, 4.9 | 6.2, 4.9 | 4.9, 4.9 | missed on die 1 with slow transistors at 0 C, at 1.62 V (ss_cold) and at 1.98 V |
 | Bits flipped against the typical read | at most 12 | 0, 0 | 4, 2 | 4, 3 | met |
-| Valid bits | 256 | 256, 256 | 255, 256 | 256, 256 | missed at ss_cold, die 1 |
+| Valid bits | 256 | 256, 256 | 255, 256 | 256, 256 | missed on die 1 with slow transistors at 0 C, at 1.62 V (ss_cold) and at 1.98 V |
 | Fraction of ones | 0.40 to 0.60 | 0.496, 0.484 | - | - | met |
 | Active analog current (uA) | at most 20 | 10.1, 11.5 | - | - | met |
 | Powered-down analog current (nA) | at most 100 | - | - | 4.2, 4.7 | met |

@@ -2,7 +2,7 @@
 
 akaveil gives a battery-powered microcontroller on SKY130 a 256-bit key that comes from the native mismatch of its cells. Each bit is the sign of the trip-point difference between the first two stages of a three-stage subthreshold inverter chain. The 256 cells form 16 columns of 16. Each column runs from its own virtual supply VVDD, made by a native NMOS source follower (nfet_03v3_nvt) whose gate bias VBIAS is shared by all columns. The bias tree builds VBIAS from a diode-connected nfet_01v8 stacked on a native replica, so VVDD is one NMOS Vgs at the bias density. It tracks the threshold of the cells and moves by about 11 mV for each volt of supply, with no regulator. The cells' PMOS sit in an n-well VNW held a trip point below VVDD, and their NMOS in a p-well VPW, isolated by a deep n-well, held one low-threshold NMOS Vgs above VSS. This forward bias speeds the cells at the slow, cold corner.
 
-A read is precharged, then evaluated and latched row by row. Each column has a read line READ and a reference node VMIDL in its latch, which matched switches precharge together to VMID, the trip point of a bank of the cells' own inverters. When PRE falls VMIDL holds the precharge level, the selected cell's stage-3 output pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMIDL. Every edge of PRE and STROBE then kicks both inputs alike. The macro has no stabilization and no trim, so marginal cells are left to their noise.
+A read is precharged, then evaluated and latched row by row. Each column has a read line READ and a reference node VMIDL in its latch, which matched switches precharge together to VMID, the trip point of a bank of the cells' own inverters. When PRE falls VMIDL holds the precharge level, the selected cell's stage-3 output pulls READ, and a clocked PMOS-input StrongARM latch compares READ with VMIDL. The PRE, ROW and STROBE edges do not kick the two inputs alike: they lift READ against VMIDL. The read bench gives the largest change of READ - VMIDL across a PRE or STROBE edge as 9.8 and 9.5 mV at tt, 2.4 and 1.4 mV at ss_cold and 28.8 and 27.8 mV at ff_hot, against a budget of 2 mV (extracted column, CI of commit 429e06c). The macro has no stabilization and no trim, so marginal cells are left to their noise.
 
 ```
 VDDA ─┬─ reference ── VBP ──> bias tree ──┬─ VBIAS ───────────────────────────┐
@@ -48,7 +48,7 @@ sequencer (SystemVerilog, 10 MHz clock): start, en, wait, 16 row reads, key[255:
 | pre | output | To PRE |
 | strobe | output | To STROBE |
 | key[255:0] | output | The key, bit 16r + c from row r, column c, held after done |
-| done | output | High for one cycle after the read, then the key holds |
+| done | output | Rises after the read and stays high, with the key held, until the next start is taken |
 
 | Parameter | Default | Description |
 |---|---|---|
@@ -68,9 +68,9 @@ A read starts when start is sampled high in idle. The sequencer raises en and PR
 | row r, evaluation | EVAL_CYCLES | PRE falls and ROW[r] rises. VMIDL holds the precharge level and READ moves toward the selected cell's stage-3 output. |
 | row r, strobe | 1 | STROBE rises and the latches decide. |
 | row r, capture | 1 | The 16 bits are stored in key[16r+15:16r]. STROBE and ROW[r] fall. |
-| done | 1 | EN falls, done rises and the key holds. |
+| done | 1 | EN falls and done rises. done stays high, with the key held, until the next start is taken. |
 
-With the default parameters the first strobe comes 4.9 us after EN, and a whole read takes 24.7 us. Because READ starts at the midpoint, a cell that drives it weakly errs toward the midpoint and never toward the previous row's bit. Between reads the macro draws only leakage.
+With the default parameters the first strobe comes 4.9 us after EN, and a whole read takes 24.7 us. Because READ starts at the midpoint and the edges lift it, a cell that drives READ weakly errs toward 1, and never toward the previous row's bit. Between reads the macro draws only leakage.
 
 You must enrol each die at 27 C and the typical supply, and store the key with helper data of your own. The macro has no error correction.
 
@@ -149,5 +149,5 @@ The drawn column holds the latch with its matching capacitor at the bottom, 16 c
 
 - The noise of the cells is an estimate from ngspice's `.noise` at the operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every bit error in this datasheet rests on that estimate.
 - The kit's native models of 0.6 um and longer hold no subthreshold DIBL (eta0 is zero), so the simulated line sensitivity may be optimistic. With every native at 0.5 um, in a bin that models DIBL, the line sensitivity came to 7.6 to 10.9 mV/V.
-- At ss_cold a cell whose stage 2 has not settled by its row can read against its operating point (one cell of die 1 in row 0), so the read at that corner misses the wake and validity rows of the specification on that die. The model sees the cells' settled decisions and not the read, so it does not predict such a flip.
+- With slow transistors at 0 C a cell whose stage 2 has not settled by its row can read against its operating point (one cell of die 1 in row 0), so the read misses the wake and validity rows of the specification on that die at both ends of the supply range, 1.62 V (ss_cold) and 1.98 V. Stage 2's slow settling at 0 C does not depend on the supply. The model sees the cells' settled decisions and not the read, so it does not predict such a flip.
 - The supply and temperature sweeps of the model extrapolate one step of each kind linearly.
